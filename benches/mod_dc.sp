@@ -1,0 +1,50 @@
+vindsm whole modulator at a DC input
+.include design/integrator1.sp
+.include design/integrator2.sp
+.include design/quantizer.sp
+.include design/vindsm.sp
+
+.param vin=0
+.param period=195.3125n
+.param clocks=160
+.csparam stop={(clocks + 1) * period}
+
+* supply and references
+vsupply vdd 0 {vdd}
+vrefp refp_src 0 {vrefp}
+rrefp refp_src refp 20
+vrefn refn_src 0 {vrefn}
+rrefn refn_src refn 20
+
+* differential DC input, 1 kohm per side
+vin_set vin_set 0 {vin}
+vinp inp_src 0 {vicm + vin/2}
+rinp inp_src inp 1k
+vinn inn_src 0 {vicm - vin/2}
+rinn inn_src inn 1k
+
+* two-phase clock, 100 ohm sources
+vphi1 phi1_src 0 PULSE(0 {vdd} 0 0.5n 0.5n 92.1n {period})
+rphi1 phi1_src phi1 100
+vphi2 phi2_src 0 PULSE(0 {vdd} {period/2} 0.5n 0.5n 92.1n {period})
+rphi2 phi2_src phi2 100
+
+* logic reset for the first clock
+vreset rst_src 0 PWL(0 0 150n 0 150.5n {vdd})
+rreset rst_src rst_n 100
+
+xdut inp inn refp refn phi1 phi2 rst_n code1 code0 vdd 0 vindsm
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+
+.control
+save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
+* XSPICE devices drop trtol to 1, which triples the timepoints; the analog step control is kept
+set xtrtol=7
+* The switched-capacitor nodes have no DC path, so the run starts from zero as at power-up
+tran 1n $&stop uic
+set wr_vecnames
+set wr_singlescale
+wrdata modulator.txt v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
+.endc
+.end

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Modulator figures from a whole-circuit transient"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.6
+SETTLE_CLOCKS = 32
+WINDOW_CLOCKS = 128
+SAMPLE_DELAY = 50e-9
+INTEGRATOR_GAIN = 0.5
+STEP_TOLERANCE = 0.05
+COLUMNS = ("time", "phi1", "code1", "code0", "x1p", "x1n", "x2p", "x2n", "vin_set",
+           "vdd", "i_vdd", "refp", "i_refp", "refn", "i_refn")
+
+
+class PostError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows:
+        raise PostError(f"{path} holds no data")
+    if any(len(row) != len(names) for row in rows):
+        raise PostError(f"{path} has rows whose width differs from its header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise PostError(f"{path} holds a value that is not a number: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path} holds a value that is not finite")
+    table = dict(zip(names, data.T))
+    aliases = {"time": "time", "phi1": "v(phi1)", "code1": "v(code1)", "code0": "v(code0)",
+               "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)", "x2p": "v(xdut.x2p)", "x2n": "v(xdut.x2n)",
+               "vin_set": "v(vin_set)", "vdd": "v(vdd)", "i_vdd": "i(vsupply)", "refp": "v(refp_src)",
+               "i_refp": "i(vrefp)", "refn": "v(refn_src)", "i_refn": "i(vrefn)"}
+    found = {}
+    for key in COLUMNS:
+        name = aliases[key]
+        if name not in table:
+            raise PostError(f"{path} lacks the column {name}")
+        found[key] = table[name]
+    if np.any(np.diff(found["time"]) <= 0):
+        raise PostError(f"{path} has time points out of order")
+    return found
+
+
+def rising_edges(time, signal, level):
+    """Times where signal crosses level upwards, by linear interpolation."""
+    above = signal > level
+    index = np.where(~above[:-1] & above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample_codes(table):
+    """Output code 0..3 taken SAMPLE_DELAY after each rising edge of phase 1."""
+    time = table["time"]
+    supply = float(np.median(table["vdd"]))
+    edges = rising_edges(time, table["phi1"], supply / 2)
+    instants = edges + SAMPLE_DELAY
+    instants = instants[instants <= time[-1]]
+    bits = []
+    for name in ("code1", "code0"):
+        level = np.interp(instants, time, table[name]) / supply
+        if np.any((level > 0.1) & (level < 0.9)):
+            raise PostError(f"{name} sits between logic levels at a sampling instant")
+        bits.append((level > 0.5).astype(int))
+    return edges, 2 * bits[0] + bits[1]
+
+
+def code_volts(codes):
+    """Differential value of each code, -0.6 V for 0 to +0.6 V for 3."""
+    return FULL_SCALE * (2 * np.asarray(codes) / 3 - 1)
+
+
+def triangular_mean(values):
+    """Mean under a triangular (sinc squared) window over the whole record."""
+    count = len(values)
+    weights = np.minimum(np.arange(1, count + 1), np.arange(count, 0, -1)).astype(float)
+    return float(np.sum(weights * values) / np.sum(weights))
+
+
+def average_power(table, start, stop):
+    """Mean power delivered by the supply and both references between start and stop."""
+    time = table["time"]
+    power = -(table["vdd"] * table["i_vdd"] + table["refp"] * table["i_refp"] + table["refn"] * table["i_refn"])
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise PostError("too few time points to average the power")
+    return float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def integrator_steps(table, edges):
+    """Differential integrator 1 output 5 ns before each rising edge of phase 1, the end of its integration."""
+    return np.interp(edges - 5e-9, table["time"], table["x1p"] - table["x1n"])
+
+
+def dac_errors(steps, codes, target):
+    """Clocks whose integrator 1 step differs by more than STEP_TOLERANCE from a1 (u - v) of their code.
+
+    The step from the end of one phase 2 to the end of the next carries the code registered at the
+    rising edge that follows it, so steps[n + 1] - steps[n] pairs with codes[n + 1].
+    """
+    expected = INTEGRATOR_GAIN * (target - code_volts(codes[1:]))
+    return int(np.count_nonzero(np.abs(np.diff(steps) - expected) > STEP_TOLERANCE))
+
+
+def figures(table):
+    edges, codes = sample_codes(table)
+    needed = SETTLE_CLOCKS + WINDOW_CLOCKS
+    if len(codes) < needed or len(edges) < needed:
+        raise PostError(f"only {len(codes)} clocks were simulated, {needed} are needed")
+    window = codes[SETTLE_CLOCKS:needed]
+    mean = triangular_mean(code_volts(window))
+    target = float(np.median(table["vin_set"]))
+    time = table["time"]
+    measured = (time >= edges[SETTLE_CLOCKS]) & (time <= edges[needed - 1])
+    swing1 = float(np.max(np.abs(table["x1p"] - table["x1n"])[measured]))
+    swing2 = float(np.max(np.abs(table["x2p"] - table["x2n"])[measured]))
+    power = average_power(table, edges[SETTLE_CLOCKS], edges[needed - 1])
+    steps = integrator_steps(table, edges[SETTLE_CLOCKS:needed])
+    return {
+        "mean_code_v": mean,
+        "mean_code": float(np.mean(window)),
+        "track_err_pct": abs(mean - target) / FULL_SCALE * 100,
+        "swing1_v": swing1,
+        "swing2_v": swing2,
+        "power_mw": power * 1e3,
+        "dac_errors": dac_errors(steps, codes[SETTLE_CLOCKS:needed], target),
+    }
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"reading {folder / 'modulator.txt'}", file=sys.stderr)
+    try:
+        result = figures(read_table(folder / "modulator.txt"))
+    except PostError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in result.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,157 @@
+Quantizer thresholds from a staircase of u
+
+* supplies and references
+vsup vdd 0 {vdd}
+vrp refp_src 0 {vrefp}
+rrp refp_src refp 20
+vrn refn_src 0 {vrefn}
+rrn refn_src refn 20
+
+* Time starts at phase 2 with the comparators in reset, so the operating point is defined.
+
+* phase 2 and its delayed copy
+vp2 p2_src 0 PULSE({vdd} 0 92.6n 0.5n 0.5n 102.2125n 195.3125n)
+rp2 p2_src p2 100
+vp2b p2b_src 0 PULSE(0 {vdd} 92.6n 0.5n 0.5n 102.2125n 195.3125n)
+rp2b p2b_src p2b 100
+vp2d p2d_src 0 PULSE({vdd} 0 93.6n 0.5n 0.5n 102.2125n 195.3125n)
+rp2d p2d_src p2d 100
+vp2db p2db_src 0 PULSE(0 {vdd} 93.6n 0.5n 0.5n 102.2125n 195.3125n)
+rp2db p2db_src p2db 100
+
+* phase 1 and its delayed copy
+vp1 p1_src 0 PULSE(0 {vdd} 97.65625n 0.5n 0.5n 92.1n 195.3125n)
+rp1 p1_src p1 100
+vp1b p1b_src 0 PULSE({vdd} 0 97.65625n 0.5n 0.5n 92.1n 195.3125n)
+rp1b p1b_src p1b 100
+vp1d p1d_src 0 PULSE(0 {vdd} 98.65625n 0.5n 0.5n 92.1n 195.3125n)
+rp1d p1d_src p1d 100
+vp1db p1db_src 0 PULSE({vdd} 0 98.65625n 0.5n 0.5n 92.1n 195.3125n)
+rp1db p1db_src p1db 100
+
+* comparator clock, high in phase 1 and through the first phase 2
+vclkc clkc_src 0 PULSE({vdd} 0 190.25625n 0.5n 0.5n 102.2125n 195.3125n)
+rclkc clkc_src clkc 100
+
+* staircase of u in three windows around -0.4, 0 and +0.4 V
+* Each level holds for one clock and ramps in 0.5 ns early in phase 2, after the last decision.
+.param period=195.3125n settle=6 width=25 span=0.06 stride=0.005 edge=10n
+.func level(n) {(floor(max(n - settle, 0) / width) - 1) * 0.4 - span
++ + stride * (max(n - settle, 0) - floor(max(n - settle, 0) / width) * width)}
+.func ramp(t) {min(max((t - floor(t / period) * period - edge) / 0.5n, 0), 1)}
+.func stair(t) {level(floor(t / period) - 1) + (level(floor(t / period)) - level(floor(t / period) - 1)) * ramp(t)}
+bip inp_src 0 V = {vicm} + 0.5 * stair(time)
+rip inp_src inp 1k
+bin inn_src 0 V = {vicm} - 0.5 * stair(time)
+rin inn_src inn 1k
+
+* integrator outputs held at zero
+vx1p x1p_src 0 {vicm}
+rx1p x1p_src x1p 1k
+vx1n x1n_src 0 {vicm}
+rx1n x1n_src x1n 1k
+vx2p x2p_src 0 {vicm}
+rx2p x2p_src x2p 1k
+vx2n x2n_src 0 {vicm}
+rx2n x2n_src x2n 1k
+
+* integrator capacitors that share these nodes in the modulator
+cip inp 0 1p
+cin inn 0 1p
+cx1p x1p 0 1p
+cx1n x1n 0 1p
+cx2p x2p 0 1p
+cx2n x2n 0 1p
+
+.include design/quantizer.sp
+xquant inp inn x1p x1n x2p x2n refp refn vcm t0 t1 t2 valid0 valid1 valid2
++ p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 quantizer
+
+* CMFB capacitors of both OTAs on vcm
+cvcm vcm 0 0.2p
+
+* start the SR latches in a known state
+.nodeset v(xquant.xq0.latch_q)=0 v(xquant.xq0.latch_qb)={vdd}
+.nodeset v(xquant.xq1.latch_q)=0 v(xquant.xq1.latch_qb)={vdd}
+.nodeset v(xquant.xq2.latch_q)=0 v(xquant.xq2.latch_qb)={vdd}
+
+.control
+save v(t0) v(t1) v(t2) v(vdd) v(inp) v(inn) i(vrp) i(vsup)
+let clocks = 6 + 3 * 25 + 1
+let stop = clocks * 195.3125n
+tran 0.5n $&stop
+meas tran supply find v(vdd) at=1n
+let half = 0.5 * supply
+let first = 6 * 195.3125n
+meas tran ladder_current avg i(vrp) from=$&first to=$&stop
+meas tran supply_current avg i(vsup) from=$&first to=$&stop
+
+* find the lowest u that sets each bit
+let failed = 0
+let w = 0
+while w lt 3
+  echo "window $&w"
+  let last_low = -1
+  let first_high = -1
+  let flips = 0
+  let previous = 0
+  let j = 0
+  while j lt 25
+    let n = 6 + w * 25 + j
+    let tracking = n * 195.3125n + 150n
+    let sample = (n + 1) * 195.3125n + 50n
+    meas tran level_p find v(inp) at=$&tracking
+    meas tran level_n find v(inn) at=$&tracking
+    if w eq 0
+      meas tran bit find v(t0) at=$&sample
+    end
+    if w eq 1
+      meas tran bit find v(t1) at=$&sample
+    end
+    if w eq 2
+      meas tran bit find v(t2) at=$&sample
+    end
+    let high = bit gt half
+    if j gt 0
+      if high ne previous
+        let flips = flips + 1
+      end
+    end
+    if high
+      if first_high lt 0
+        let first_high = j
+        let u_high = level_p - level_n
+      end
+    else
+      let last_low = j
+      let u_low = level_p - level_n
+    end
+    let previous = high
+    let j = j + 1
+  end
+  echo "bit $&w: $&flips flips, last low at step $&last_low, first high at step $&first_high"
+  if flips eq 1 and first_high eq last_low + 1
+    let threshold = (u_low + u_high) / 2
+    if w eq 0
+      echo "thr0_v = $&threshold"
+    end
+    if w eq 1
+      echo "thr1_v = $&threshold"
+    end
+    if w eq 2
+      echo "thr2_v = $&threshold"
+    end
+  else
+    let failed = failed + 1
+  end
+  let w = w + 1
+end
+if failed gt 0
+  echo "thresholds = not_found_or_not_monotonic"
+end
+let ladder_ua = -1e6 * ladder_current
+let supply_ua = -1e6 * supply_current
+echo "ladder_ua = $&ladder_ua"
+echo "supply_ua = $&supply_ua"
+.endc
+.end

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan of vindsm was reviewed before the circuit was designed, by working concrete cases through
+it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences and
+the CPU time of the longest run. A second reading of the plan against the specification added the
+cases marked R2. Each finding below gives the failing case, its severity, the fix (or the reason for
+none) and the test or run that covers it. A case whose part is not built yet names the later work
+that will cover it and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The passive adder divides y by about 4.9, so a comparator offset sigma of 10 mV is 49 mV at
+       y, and the worst-case no-overload amplitude falls to -4.8 dBFS at 3 sigma.
+     - Serious
+     - Comparator offset sigma held to 5 mV at its input. The model judges the no-overload amplitude
+       by simulation with every threshold moved by 3 sigma both ways.
+     - ``comparator_offset`` (30 fixed-seed samples at tt). The model's ``overload_free`` row is
+       not built yet (pending).
+   * - 2
+     - At about 2.6 s of ngspice time per clock, one long whole-modulator run did not fit CI.
+     - Serious
+     - Each DC level is its own run of 32 + 128 clocks, spread over the cores, and circuit faults aim
+       at block benches. One clock was timed on the first whole-circuit deck.
+     - The per-clock time in ``doc/notes/modulator-run-time.md`` and the CI time in the README.
+   * - 3
+     - At 0 and ±0.3 V the integrators swing least; limit cycles near ±0.2 V of the inner DAC levels
+       swing x1 to 0.19 V and x2 to 0.14 V.
+     - Serious
+     - ``mod_dc`` runs -0.3, -0.21, 0, 0.18 and 0.3 V, levels that keep large swings with 5 mV of
+       offset either way.
+     - ``int1_swing``, ``int2_swing``. The model's fine DC sweep is not built yet (pending).
+   * - 4
+     - A switched-capacitor CMFB reaches its control node only through capacitors, so .op, .dc and .ac
+       leave it floating, and an open-loop PSRR over mismatch drives samples into triode.
+     - Serious
+     - A short transient settles the CMFB and its control node is then held through a large
+       inductor. The differential loop is closed at DC through a large inductor.
+     - ``ota1_loop``, ``ota2_loop``, ``ota1_gain``, ``ota1_psrr``, each printing its output
+       common mode (``vocm``).
+   * - 5
+     - In phase 1 OTA2 drives only the adder branch with a feedback factor near 0.95, so a design
+       that just meets 60 degrees in phase 2 keeps about 24 degrees while the adder reads x2.
+     - Serious
+     - ``ota2_loop`` reports the worse of both phase networks, and OTA2 is compensated for phase 1.
+     - ``ota2_phase_margin``.
+   * - 6
+     - A beta multiplier's current rises as its resistor falls, so slow transistors with bcs passives
+       give the most current and the least stack headroom, which a slow corner with wcs passives
+       hides.
+     - Serious
+     - ss_cold carries bcs passives and ss_hot wcs passives. The crossings outside CI are run once
+       and recorded.
+     - Every row at ss_cold. The crossings record is not made yet (pending).
+   * - 7
+     - An NMOS StrongARM with its inputs at 0.6 V is below threshold at ss_cold (0.62 to 0.68 V at
+       -40 C), so decisions take 3 to 26 ns.
+     - Serious
+     - PMOS-input StrongARMs, adder top plates reset to refn, threshold taps near refn.
+     - ``comparator_decision`` at every corner, and ``dc_tracking`` at ss_cold.
+   * - 8
+     - With an rsil bias resistor (3100 ppm/K) OTA1 slows to 66 to 76 ns at ss_hot.
+     - Serious
+     - The beta multiplier uses rppd (170 ppm/K), and OTA1 aims at a 30 MHz loop bandwidth at tt.
+     - ``ota1_settling`` at ss_hot.
+   * - 9
+     - 30 µA of ladder current through 50 Ω at each reference shrank the full scale by 3 mV, three
+       quarters of the tracking limit at ±0.424 V.
+     - Serious
+     - Ladder of 60 kΩ or more with decoupled taps, references through 20 Ω in every bench.
+     - ``dc_tracking``, ``peak_tracking``. The model's reference-drop term is not built yet.
+   * - 10
+     - At ss_cold the comparator, the XSPICE default delays and the driver add to about 6 ns against
+       the 5 ns gap, so a changed count first swings a unit the wrong way.
+     - Minor
+     - The DAC drivers wait for ``ready``, the AND of the three decision-valid bits computed in the
+       logic so that it arrives no earlier than the selection, with phase 2 delayed by 10 ns as a
+       backstop. Every bridge and d_cosim delay is set explicitly.
+     - ``ota1_settle`` with the DAC drive 8 ns after phase 1 falls, and the whole modulator.
+   * - 11
+     - HD2 and HD3 at -89 dBc each add to 1.1e-10 V², not the 0.6e-10 V² budgeted.
+     - Minor
+     - Each harmonic under -92 dBc.
+     - The model's distortion term and the long transistor spectrum, not built yet (pending).
+   * - 12
+     - Two 92.7 ns phases and two 5 ns gaps exceed the 195.3 ns period, and comparators fired after
+       the 1 ns input-side delay.
+     - Minor
+     - Phases of 92.6 ns, and comparators fire on the undelayed phase 1 edge.
+     - The clock sources of every bench.
+   * - R2-1
+     - The SNDR model has no OTA noise or distortion term and the noise budget has no flicker term.
+       300 nV/√Hz of flicker noise at 1 kHz adds 4.8e-10 V² in band (integrating 1/f from 100 Hz to
+       20 kHz), which takes the circuit to 77.3 dB while the model still reports about 83 dB.
+     - Serious
+     - The model gets OTA thermal and flicker noise from a .noise run at each corner, labelled an
+       estimate, and a distortion term from simulated switch and OTA nonlinearity. The flicker
+       noise gets its own budget line.
+     - The model, not built yet (pending).
+   * - R2-2
+     - A start-up time measured against the current's own final value reads near zero when the beta
+       multiplier stays in its zero-current state.
+     - Serious
+     - ``bias_startup`` measures against the intended current from an operating point seeded in the
+       live state at the same corner, and prints no figure when that current is outside its design
+       range or is never reached.
+     - ``bias_startup``.
+   * - R2-3
+     - The bias current and saturation voltages are largest at slow transistors, 105 C and bcs
+       passives, a case that neither ss_cold (cold) nor ss_hot (wcs) reaches; OTA1's output stack
+       can lose its gain there.
+     - Serious
+     - The crossing ss, 1.08 V, 105 C with bcs passives is run by rows of the project's own, and
+       the output stacks are sized for it.
+     - ``ota1_dc_gain_hot_bcs``, ``ota1_settling_hot_bcs``, ``bias_startup_hot_bcs``.
+   * - C-1
+     - A single-stage PMOS StrongARM with the threshold pair beside the input pair reached 5.6 to
+       6 mV of offset sigma within the 2 ns and 3 ns decision budget, because its input pair enters
+       triode before the latch engages on 1.08 V.
+     - Serious
+     - The comparator is a PMOS preamplifier carrying both pairs, followed by an NMOS StrongARM
+       latch, the SR latch and the decision-valid logic. This changes the plan's single-stage
+       StrongARM.
+     - ``comparator_offset``, ``comparator_decision``.
+   * - C-2
+     - With the threshold pairs on ladder taps near refn, the outer quantizer thresholds came out at
+       ±0.33 to ±0.38 V instead of ±0.4 V, because the top plates and the taps sat at common modes
+       70 to 140 mV apart and the pairs' gain ratio moved with them.
+     - Minor
+     - Each threshold input sits on a replica of a third of the adder, reset to refn with the top
+       plates, its bottom plate switched from vcm to a ladder tap at vcm ±45.5 mV.
+     - ``quantizer_low_threshold``, ``quantizer_mid_threshold``, ``quantizer_high_threshold``.
+   * - C-3
+     - The plan held that ss_cold with bcs passives gives the beta multiplier its largest current.
+       In the circuit the current rises with temperature, from 7.7 µA (ss_cold) to 13.2 µA (ss,
+       105 C, bcs) for OTA1's share, so the hot crossing with bcs passives is the worst headroom.
+     - Serious
+     - The statement is corrected here, and the hot crossing with bcs passives runs as rows of the
+       project (R2-3).
+     - ``ota1_dc_gain_hot_bcs``, ``bias_startup_hot_bcs``.
+   * - C-4
+     - The d_cosim model drops an output change when two input events that each change an output
+       fall inside one analog timestep, so the DAC can apply a different count from the code.
+     - Serious
+     - The selection is gated by ``ready``, which falls with the phase 1 clock, so the logic's
+       outputs change only at two instants a clock. The comparator's decision-valid rises only
+       after both q and qb hold the decision. The whole-modulator decks keep their maximum step
+       (1 ns) below the d_cosim delay (2 ns).
+     - ``mod_dc`` and ``mod_peak``, which compare each integrator step with the code in
+       ``doc/notes/dwa-cosim-lost-outputs.md``.
