@@ -6,7 +6,7 @@ vindsm whole modulator at a DC input
 
 .param vin=0
 .param period=195.3125n
-.param clocks=160
+.param clocks=144
 .csparam stop={(clocks + 1) * period}
 
 * supply and references
@@ -39,10 +39,15 @@ ccode0 code0 0 5f
 
 .control
 save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
-* XSPICE devices drop trtol to 1, which triples the timepoints; the analog step control is kept
+* XSPICE devices drop trtol to 1, which costs 60% more timepoints; set it back to the default
 set xtrtol=7
+* reltol 1e-3 and KLU halve the run time; at tt the code stream matched reltol 1e-4 for 90 clocks
+* and the mean code to 1e-4 of full scale
+option reltol=1e-3 klu
 * The switched-capacitor nodes have no DC path, so the run starts from zero as at power-up
-tran 1n $&stop uic
+tran 4n $&stop uic
+rusage trantime
+rusage tranpoints
 set wr_vecnames
 set wr_singlescale
 wrdata modulator.txt v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)

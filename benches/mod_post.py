@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE = 0.6
-SETTLE_CLOCKS = 32
+SETTLE_CLOCKS = 16
 WINDOW_CLOCKS = 128
 SAMPLE_DELAY = 50e-9
 INTEGRATOR_GAIN = 0.5
