@@ -28,8 +28,9 @@ that will cover it and stands in ``signoff/pending``.
    * - 2
      - At about 2.6 s of ngspice time per clock, one long whole-modulator run did not fit CI.
      - Serious
-     - Each DC level is its own run of 32 + 128 clocks, spread over the cores, and circuit faults aim
-       at block benches. One clock was timed on the first whole-circuit deck.
+     - Each DC level is its own run of 16 + 128 clocks, spread over the cores, at reltol 1e-3 with
+       KLU, and circuit faults aim at block benches. One clock was timed at tt: 3.6 CPU s alone,
+       4.6 to 4.8 s with 8 runs at once in CI.
      - The per-clock time in ``doc/notes/modulator-run-time.md`` and the CI time in the README.
    * - 3
      - At 0 and ±0.3 V the integrators swing least; limit cycles near ±0.2 V of the inner DAC levels
@@ -150,9 +151,23 @@ that will cover it and stands in ``signoff/pending``.
      - The d_cosim model drops an output change when two input events that each change an output
        fall inside one analog timestep, so the DAC can apply a different count from the code.
      - Serious
-     - The selection is gated by ``ready``, which falls with the phase 1 clock, so the logic's
-       outputs change only at two instants a clock. The comparator's decision-valid rises only
-       after both q and qb hold the decision. The whole-modulator decks keep their maximum step
-       (1 ns) below the d_cosim delay (2 ns).
-     - ``mod_dc`` and ``mod_peak``, which compare each integrator step with the code in
-       ``doc/notes/dwa-cosim-lost-outputs.md``.
+     - ``ready`` (the AND of the three decision-valid bits, forced low while the phase 1 clock is
+       high) gates the selection, so the logic's outputs change only at two instants a clock, each
+       from one input event. The comparator's decision-valid rises only after both q and qb hold
+       the decision.
+     - ``dac_code_agreement``: ``mod_dc`` counts the clocks whose x1 step differs by more than
+       50 mV from the step that the code asks for (``dac_errors``), at every level and corner.
+   * - C-5
+     - Between the opening of the phase 2 bottom-plate switches and the closing of the phase 1
+       ones (about 5 ns) the adder's bottom plates float, so when the comparators reset at the
+       start of phase 1 both top plates follow the preamplifier's channel down to -0.40 V for
+       about 1 ns (``quant_levels`` deck with the top plates saved, schematic, tt, run in a work
+       folder on 2026-12-23). The reset switches to refn then see 0.4 V gate-to-source and the
+       junctions 0.4 V forward bias, so charge can leak onto the top plates, most at 105 C. The
+       same run shows the shared vcm node moving by 25 mV (0.599 to 0.625 V) as the bottom plates
+       return to it.
+     - Minor
+     - None yet: the threshold rows and the modulator's tracking rows include the effect and are
+       met. The fix planned is to reset the comparators only after the phase 1 bottom-plate
+       switches have closed, so the top plates never float against a moving load.
+     - Still open, listed as ``quantizer-top-plate-dip`` in ``signoff/pending``.

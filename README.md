@@ -35,7 +35,7 @@ quantization noise.
 |---|---|---|
 | `ota1`, `ota2` | `design/ota1.sp`, `design/ota2.sp` | Folded cascode with gain-boosted NMOS cascodes, PMOS input, switched-capacitor CMFB |
 | `integrator1`, `integrator2` | `design/integrator*.sp` | OTA, 2 pF integrating capacitors, 1 pF sampling capacitors (Cs1 is the DAC), switches |
-| `comparator` | `design/comparator.sp` | PMOS-input StrongARM with a threshold pair, SR latch, decision-valid |
+| `comparator` | `design/comparator.sp` | PMOS preamplifier carrying the input and threshold pairs, NMOS StrongARM latch, SR latch, decision-valid (a change from the plan's single-stage PMOS StrongARM, review finding C-1) |
 | `ladder` | `design/ladder.sp` | rsil string from refp to refn with decoupled taps |
 | `quantizer` | `design/quantizer.sp` | Passive adder, ladder, three comparators |
 | `tgate` | `design/tgate.sp` | CMOS transmission gate |
@@ -57,7 +57,58 @@ quantization noise.
 
 ## Results
 
-RESULTS_TABLE
+All transistor figures below come from the schematic (SPICE netlists, no layout drawn or
+extracted yet) in `signoff run signoff/vindsm.toml`, in the clean-clone CI run of 2026-12-23 on
+commit 3433cff; the circuit has not changed since. Each figure is the worst over the corners and
+inputs that the row runs; the corner column names where it fell. The signoff verdict of that run was
+FAIL only because the stretch row `sndr_ripple` stood as a pending row, which signoff refuses for a
+stretch row; it is now listed under a key with no colon.
+
+| Row | Limit | Figure | Source | Worst at | Status |
+|---|---|---|---|---|---|
+| ota1_settling | <= 70 ns | 51.7 ns | schematic | ss_cold | met |
+| ota1_phase_margin | >= 60 deg | 89.5 deg | schematic | ff_cold | met |
+| ota1_cm_phase_margin | >= 45 deg | 85.3 deg | schematic | ff_cold | met |
+| ota1_dc_gain | >= 55 dB | 58.9 dB | schematic | ss_hot | met |
+| ota1_psrr | >= 50 dB | 70.1 dB | schematic, 30 mismatch samples | tt, sample 4 | met |
+| ota2_phase_margin | >= 60 deg | 82.8 deg | schematic, worse of both phase networks | ff_cold | met |
+| ota2_cm_phase_margin | >= 45 deg | 81.1 deg | schematic | tt | met |
+| bias_startup | <= 10 us | 4.52 us | schematic | ss_cold | met |
+| dc_tracking | <= 0.5 %FS | 0.064 %FS | schematic, whole modulator | ff_cold, vin = -0.3 V | met |
+| int1_swing | <= 0.4 V | 0.389 V | schematic, whole modulator | tt, vin = -0.21 V | met, 11 mV margin |
+| int2_swing | <= 0.4 V | 0.240 V | schematic, whole modulator | tt, vin = -0.21 V | met |
+| peak_tracking | <= 0.5 %FS | 0.054 %FS | schematic, whole modulator | tt, vin = -0.424 V | met |
+| power | <= 0.6 mW | 0.234 mW | schematic, whole modulator | tt, vin = 0 | met |
+| sndr | >= 78 dB | none | model, not built | | pending |
+| overload_free | >= -3 dBFS | none | model, not built | | pending |
+| sndr_ripple (stretch) | >= 74 dB | none | model, not built | | pending (key `sndr-ripple`) |
+| model_agreement | <= 0.5 %FS | none | model against schematic, not built | | pending |
+| dwa_bench | 0 failures | none | logic bench, not written | | pending |
+| dwa_reset | 0 unknown outputs | none | Icarus reset test, not written | | pending |
+| dwa_setup_slack | >= 0 ns | none | OpenROAD flow, not run | | pending |
+| dwa_hold_slack | >= 0 ns | none | OpenROAD flow, not run | | pending |
+| dwa_route | 0 violations | none | OpenROAD flow, not run | | pending |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Source | Worst at | Status |
+|---|---|---|---|---|---|
+| comparator_decision | <= 3 ns at 1 mV | 2.31 ns | schematic | ss_hot | met |
+| comparator_offset | sigma <= 5 mV | 3.88 mV | schematic, 30 fixed-seed samples | tt | met |
+| ota1_dc_gain_hot_bcs | >= 55 dB | 57.2 dB | schematic | ss, 1.08 V, 105 C, bcs | met |
+| ota1_settling_hot_bcs | <= 70 ns | 32.3 ns | schematic | ss, 1.08 V, 105 C, bcs | met |
+| bias_startup_hot_bcs | <= 10 us | 2.5 us | schematic | ss, 1.08 V, 105 C, bcs | met |
+| clock_edges | <= 0.5 ns | 0.433 ns | schematic | ss_hot | met |
+| clock_gap | >= 2 ns | 3.45 ns | schematic | ss_hot | met |
+| dac_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
+| quantizer_low_threshold | -0.45 to -0.35 V | -0.4125 to -0.3825 V | schematic | ss_cold | met |
+| quantizer_mid_threshold | -0.02 to 0.02 V | -0.0025 to 0.0025 V | schematic | tt | met |
+| quantizer_high_threshold | 0.35 to 0.45 V | 0.3825 to 0.4125 V | schematic | ss_cold | met |
+| dac_code_agreement | 0 clocks | 0 | schematic, whole modulator, 20 runs | all | met |
+
+`int1_swing` holds its figure for about 2 ns early in phase 2, when the DAC charge reaches OTA1;
+at the end of each phase x1 stays within about 0.15 V. Only SIGNOFF PASS is signed off; with the
+model, the logic flow and the layout still to come, the run ends SIGNOFF OPEN at best.
 
 ## Quick start
 
@@ -84,6 +135,16 @@ tables in `sizing/tables/`.
 The specification names numba for the behavioural model. The model is not built yet, so nothing
 imports numba today.
 
+## Behavioural model (not built yet)
+
+The model will run the loop equations sample by sample with one term for each non-ideality, each fed
+from block simulations at the same corner: kT/C noise, finite gain, settling by bandwidth and slew,
+DAC mismatch with and without DWA, comparator offset and hysteresis, clock jitter and supply
+ripple. It must also carry OTA1 thermal and flicker noise taken from a .noise run at each corner
+(labelled an estimate, because ngspice has no periodic noise analysis) and a distortion term from
+simulated input-switch and OTA nonlinearity, so that its SNDR row cannot pass while the circuit
+misses. Until then its rows stand in `signoff/pending`.
+
 ## Verification
 
 `signoff/vindsm.toml` includes the locked limits in `signoff/vindsm.limits.toml` and adds the leaf
@@ -93,13 +154,21 @@ feed the input through 1 kohm per side, each reference through 20 ohm and each c
 parts of the specification that are not built yet, stand in `signoff/pending` with their reasons,
 and CI prints that list.
 
-The whole-modulator benches (`mod_dc`, `mod_peak`) run the complete circuit for 32 settling clocks
+Junction areas and perimeters of every MOS are left at zero in the netlists, so the kit's
+sg13_lv subcircuits compute as, ad, ps and pd from w and ng. For w = 10 um, ng = 4 (the comparator's
+latch inputs) the expanded netlist carries ad = 1.90 pm2, as = 2.65 pm2, pd = 11.5 um and
+ps = 17.1 um, read from ngspice's substituted device line at tt.
+
+The whole-modulator benches (`mod_dc`, `mod_peak`) run the complete circuit for 16 settling clocks
 and 128 measured clocks. `benches/mod_post.py` takes the output code 50 ns after each rising edge of
 phase 1, weights the 128 measured codes with a triangular window, and reports the mean code, its
 error against the input in % of full scale, the largest differential output of each integrator over
 the measured clocks, and the mean power delivered by vdd, refp and refn.
 
-CI_TIME
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 37 minutes in the run of
+2026-12-23, of which the sign-off's spec check took 2252 s. One whole-modulator clock costs 4.6 to
+4.8 CPU s at tt in that run and 3.6 s alone on the machine; `doc/notes/modulator-run-time.md` gives
+the measurement and why the decks run 16 + 128 clocks.
 
 ## Layout of the repository
 

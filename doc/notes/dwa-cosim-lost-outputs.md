@@ -17,8 +17,18 @@ logic has already recorded the new output and never sends it again.
 
 ## Fix
 
-The selection is gated by `ready` (the AND of the three decision-valid bits) in `rtl/dwa.sv`, so
-the outputs now change only at the phase 1 rising edge (code) and when `ready` moves (selection and
-ready together), each from a single input event. The thermometer bits that arrive before the last
-valid bit change no output. In silicon the gating also keeps a half-decided selection off the DAC
-drivers.
+- `rtl/dwa.sv` gates the selection with `ready`, the AND of the three decision-valid bits, forced
+  low while the phase 1 clock is high (`ready = &valid & ~clk`, `select[k] = ready && ...`). The
+  outputs now change only at the rising edge of phase 1 (code registered, ready and selection
+  drop together) and when `ready` rises, each from a single input event. Thermometer bits that
+  arrive before the last valid bit change no output. In silicon the gating also keeps a
+  half-decided selection off the DAC drivers.
+- The comparator's decision-valid rises only after both q and qb hold the decision (a NAND of
+  copies of q and qb), so the last valid bit never arrives in the same step as a thermometer bit.
+
+## Guard
+
+`benches/mod_post.py` prints `dac_errors`, the clocks whose x1 step differs by more than 50 mV
+from half the difference between the input and the DAC level that the code asks for. The row
+`dac_code_agreement` holds it at 0 for every `mod_dc` run; in the clean-clone CI run of
+2026-12-23 it was 0 in all 20 runs (schematic, 4 corners, 5 levels).
