@@ -113,7 +113,10 @@ that will cover it and stands in ``signoff/pending``.
      - ``bias_startup`` measures against the intended current from an operating point seeded in the
        live state at the same corner, and prints no figure when that current is outside its design
        range or is never reached.
-     - ``bias_startup``.
+     - ``bias_startup``, and the planted fault ``tests/cases/bias_without_startup.patch``
+       (start-up pull-down commented out), which the sign-off's faults check applies to a copy:
+       the core then rests at 0.2 to 0.3 nA at ss_cold and the row gives no figure there. At the
+       other three corners the core started without the pull-down in that run.
    * - R2-3
      - The bias current and saturation voltages are largest at slow transistors, 105 C and bcs
        passives, a case that neither ss_cold (cold) nor ss_hot (wcs) reaches; OTA1's output stack

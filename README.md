@@ -154,6 +154,11 @@ feed the input through 1 kohm per side, each reference through 20 ohm and each c
 parts of the specification that are not built yet, stand in `signoff/pending` with their reasons,
 and CI prints that list.
 
+Planted faults are patches in `tests/cases/`, each starting with the words "deliberate test bug",
+that the sign-off's faults check applies to a copy of the project; each must turn a passing row into
+a failing one. `bias_without_startup.patch` removes the bias start-up pull-down, and `bias_startup`
+then finds no start-up at ss_cold (the core stays at about 0.3 nA).
+
 Junction areas and perimeters of every MOS are left at zero in the netlists, so the kit's
 sg13_lv subcircuits compute as, ad, ps and pd from w and ng. For w = 10 um, ng = 4 (the comparator's
 latch inputs) the expanded netlist carries ad = 1.90 pm2, as = 2.65 pm2, pd = 11.5 um and
@@ -179,5 +184,5 @@ the measurement and why the decks run 16 + 128 clocks.
 | `benches/` | Testbench decks and the modulator post script |
 | `sizing/` | gm/ID and transmission-gate sweeps, their generator and tables |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
-| `tests/` | Tests of the post script |
+| `tests/` | Tests of the post script; planted-fault patches in `tests/cases/` |
 | `doc/` | Design review table and design notes |
