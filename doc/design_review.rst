@@ -30,7 +30,7 @@ that will cover it and stands in ``signoff/pending``.
      - Serious
      - Each DC level is its own run of 16 + 128 clocks, spread over the cores, at reltol 1e-3 with
        KLU, and circuit faults aim at block benches. One clock was timed at tt: 3.6 CPU s alone,
-       4.6 to 4.8 s with 8 runs at once in CI.
+       4.6 to 4.8 s and 3.4 to 3.5 s with 8 runs at once in two CI runs.
      - The per-clock time in ``doc/notes/modulator-run-time.md`` and the CI time in the README.
    * - 3
      - At 0 and ±0.3 V the integrators swing least; limit cycles near ±0.2 V of the inner DAC levels

@@ -58,11 +58,11 @@ quantization noise.
 ## Results
 
 All transistor figures below come from the schematic (SPICE netlists, no layout drawn or
-extracted yet) in `signoff run signoff/vindsm.toml`, in the clean-clone CI run of 2026-12-23 on
-commit 3433cff; the circuit has not changed since. Each figure is the worst over the corners and
-inputs that the row runs; the corner column names where it fell. The signoff verdict of that run was
-FAIL only because the stretch row `sndr_ripple` stood as a pending row, which signoff refuses for a
-stretch row; it is now listed under a key with no colon.
+extracted yet) in `signoff run signoff/vindsm.toml`, run by `.ci/run` on a clean clone with an empty
+HOME on 2026-12-23, commit cc0589a. That run ended SIGNOFF OPEN: every transistor row is met, and
+what is open stands in `signoff/pending`. Each figure is the worst over the corners and inputs that
+the row runs; the corner column names where it fell. An earlier clean-clone run of commit 3433cff
+gave the same figures.
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
@@ -170,10 +170,11 @@ phase 1, weights the 128 measured codes with a triangular window, and reports th
 error against the input in % of full scale, the largest differential output of each integrator over
 the measured clocks, and the mean power delivered by vdd, refp and refn.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 37 minutes in the run of
-2026-12-23, of which the sign-off's spec check took 2252 s. One whole-modulator clock costs 4.6 to
-4.8 CPU s at tt in that run and 3.6 s alone on the machine; `doc/notes/modulator-run-time.md` gives
-the measurement and why the decks run 16 + 128 clocks.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 29 minutes in the run of
+commit cc0589a on 2026-12-23, of which the sign-off's spec check took 1765 s; the earlier run of
+commit 3433cff took 37 minutes (spec check 2252 s). One whole-modulator clock
+costs 3.4 to 3.5 CPU s at tt in the later run and 4.6 to 4.8 s in the earlier one;
+`doc/notes/modulator-run-time.md` gives the measurement and why the decks run 16 + 128 clocks.
 
 ## Layout of the repository
 

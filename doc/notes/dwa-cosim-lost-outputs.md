@@ -30,5 +30,6 @@ logic has already recorded the new output and never sends it again.
 
 `benches/mod_post.py` prints `dac_errors`, the clocks whose x1 step differs by more than 50 mV
 from half the difference between the input and the DAC level that the code asks for. The row
-`dac_code_agreement` holds it at 0 for every `mod_dc` run; in the clean-clone CI run of
-2026-12-23 it was 0 in all 20 runs (schematic, 4 corners, 5 levels).
+`dac_code_agreement` holds it at 0 for every `mod_dc` run; in the clean-clone CI runs of
+2026-12-23 (commits 3433cff and cc0589a) it was 0 in all 20 runs of each (schematic, 4 corners,
+5 levels).

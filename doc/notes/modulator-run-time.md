@@ -31,8 +31,9 @@ them.
 | single deck at tt, vin = 0.18 V, reltol 1e-3, 4 ns, KLU, alone on the machine | schematic | 3.6 s (9.7 min for 161 clocks, 271 time points a clock) |
 | `signoff run signoff/vindsm.toml` in the clean-clone CI run of 2026-12-23 (commit 3433cff), 8 runs at once | schematic, tt, 5 levels | 4.6 to 4.8 s (672 to 695 s of "Transient analysis time" for 145 clocks) |
 | same run, all 20 `mod_dc` runs | schematic, 4 corners | 4.1 to 5.1 s (591 to 738 s) |
+| `signoff run signoff/vindsm.toml` in the clean-clone CI run of 2026-12-23 (commit cc0589a), 8 runs at once | schematic, tt, 5 levels | 3.4 to 3.5 s (495 to 506 s for 145 clocks) |
 
 The CPU figures are ngspice's own "Transient analysis time" (`rusage trantime`), printed in each
-run's log. In that CI run the spec check took 2252 s and the whole CI 37 min, under the 45 min
-bound. Each further DC level at every corner adds about 4 x 690 s of CPU time, about 6 min on
+run's log. In the run of commit 3433cff the spec check took 2252 s and the whole CI 37 min; in
+the run of commit cc0589a, 1765 s and 29 min. Both are under the 45 min bound. Each further DC level at every corner adds about 4 x 690 s of CPU time, about 6 min on
 8 cores.
