@@ -6,6 +6,8 @@ vindsm whole modulator at a DC input
 
 .param vin=0
 .param period=195.3125n
+* 16 settling + 128 measured clocks: SETTLE_CLOCKS + WINDOW_CLOCKS of benches/mod_post.py,
+* which fails a run that is shorter
 .param clocks=144
 .csparam stop={(clocks + 1) * period}
 
@@ -41,8 +43,9 @@ ccode0 code0 0 5f
 save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
 * XSPICE devices drop trtol to 1, which costs 60% more timepoints; set it back to the default
 set xtrtol=7
-* reltol 1e-3 and KLU halve the run time; at tt the code stream matched reltol 1e-4 for 90 clocks
-* and the mean code to 1e-4 of full scale
+* reltol 1e-3, KLU and the 4 ns step below took 161 clocks at tt from 22.5 to 9.7 min; at tt and
+* vin 0.18 V reltol 1e-3 gave the code stream of reltol 1e-4 over 90 clocks, and the 4 ns step
+* the same mean code with no DAC disagreement (doc/notes/modulator-run-time.md)
 option reltol=1e-3 klu
 * The switched-capacitor nodes have no DC path, so the run starts from zero as at power-up
 tran 4n $&stop uic
