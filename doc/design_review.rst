@@ -8,6 +8,11 @@ cases marked R2. Each finding below gives the failing case, its severity, the fi
 none) and the test or run that covers it. A case whose part is not built yet names the later work
 that will cover it and stands in ``signoff/pending``.
 
+Figures in rows 1 to 12 and R2-1 to R2-3 are hand calculations on the plan. Figures in rows C-1 to
+C-4 come from schematic simulations of the named benches in work folders during the first-cut
+design, before commit 7b5fb2f; C-5 names its own run. The rows' figures in CI are in the README's
+results table.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -114,9 +119,10 @@ that will cover it and stands in ``signoff/pending``.
        live state at the same corner, and prints no figure when that current is outside its design
        range or is never reached.
      - ``bias_startup``, and the planted fault ``tests/cases/bias_without_startup.patch``
-       (start-up pull-down commented out), which the sign-off's faults check applies to a copy:
-       the core then rests at 0.2 to 0.3 nA at ss_cold and the row gives no figure there. At the
-       other three corners the core started without the pull-down in that run.
+       (start-up pull-down commented out), which the sign-off's faults check applies to a copy;
+       in the CI run of commit cc0589a the row gave no figure at ss_cold, and the core started
+       without the pull-down at the other three corners. In the faults check of the CI run of commit
+       299b7dd the patched core settled at 0.22 to 0.33 nA at ss_cold (schematic).
    * - R2-3
      - The bias current and saturation voltages are largest at slow transistors, 105 C and bcs
        passives, a case that neither ss_cold (cold) nor ss_hot (wcs) reaches; OTA1's output stack

@@ -61,8 +61,8 @@ All transistor figures below come from the schematic (SPICE netlists, no layout 
 extracted yet) in `signoff run signoff/vindsm.toml`, run by `.ci/run` on a clean clone with an empty
 HOME on 2026-12-23, commit cc0589a. That run ended SIGNOFF OPEN: every transistor row is met, and
 what is open stands in `signoff/pending`. Each figure is the worst over the corners and inputs that
-the row runs; the corner column names where it fell. An earlier clean-clone run of commit 3433cff
-gave the same figures.
+the row runs; the corner column names where it fell. The clean-clone runs of commits 3433cff (before)
+and 299b7dd (after, also SIGNOFF OPEN) gave the same figures.
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
@@ -106,8 +106,10 @@ The project's own rows, from the same run:
 | quantizer_high_threshold | 0.35 to 0.45 V | 0.3825 to 0.4125 V | schematic | ss_cold | met |
 | dac_code_agreement | 0 clocks | 0 | schematic, whole modulator, 20 runs | all | met |
 
-`int1_swing` holds its figure for about 2 ns early in phase 2, when the DAC charge reaches OTA1;
-at the end of each phase x1 stays within about 0.15 V. Only SIGNOFF PASS is signed off; with the
+`int1_swing` takes its figure from a peak about 2.5 ns into phase 2, when the DAC charge reaches
+OTA1, and x1 is back under 0.3 V within about 3 ns; 1 ns before each phase edge |x1| stays within
+0.17 V (schematic, x1 waveform of the `mod_dc` run at tt and vin = -0.21 V in the CI run of commit
+299b7dd). Only SIGNOFF PASS is signed off; with the
 model, the logic flow and the layout still to come, the run ends SIGNOFF OPEN at best.
 
 ## Quick start
@@ -157,7 +159,8 @@ and CI prints that list.
 Planted faults are patches in `tests/cases/`, each starting with the words "deliberate test bug",
 that the sign-off's faults check applies to a copy of the project; each must turn a passing row into
 a failing one. `bias_without_startup.patch` removes the bias start-up pull-down, and `bias_startup`
-then finds no start-up at ss_cold (the core stays at about 0.3 nA).
+then finds no start-up at ss_cold (schematic: in the faults check of the CI run of commit 299b7dd the
+patched core settled at 0.22 nA after a 1 us supply ramp and 0.33 nA after a 100 us ramp).
 
 Junction areas and perimeters of every MOS are left at zero in the netlists, so the kit's
 sg13_lv subcircuits compute as, ad, ps and pd from w and ng. For w = 10 um, ng = 4 (the comparator's
@@ -172,7 +175,7 @@ the measured clocks, and the mean power delivered by vdd, refp and refn.
 
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 29 minutes in the run of
 commit cc0589a on 2026-12-23, of which the sign-off's spec check took 1765 s; the earlier run of
-commit 3433cff took 37 minutes (spec check 2252 s). One whole-modulator clock
+commit 3433cff took 37 minutes (spec check 2252 s), and that of commit 299b7dd 33 minutes (spec check 1982 s). One whole-modulator clock
 costs 3.4 to 3.5 CPU s at tt in the later run and 4.6 to 4.8 s in the earlier one;
 `doc/notes/modulator-run-time.md` gives the measurement and why the decks run 16 + 128 clocks.
 

@@ -9,3 +9,7 @@ signal. clk_edges then showed 10 ns edges on p1db and p2db at ss_cold and a phas
 The devices were rewired with the gate on the rail and the signal on the source and drain.
 clk_edges now gives a pair skew of 56 ps at ss_cold and gaps of 3.7 ns in both directions.
 If you copy the pass gate elsewhere, keep the kit pin order `d g s b`.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

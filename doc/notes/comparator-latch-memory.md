@@ -18,3 +18,7 @@ regeneration to hide it.
 Each latch output now drives exactly one inverter, and the SR latch and the valid logic hang on the
 inverter outputs (set and clear). Decisions at +-1 mV are correct in both orders at every corner in
 the comp_decide testbench.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

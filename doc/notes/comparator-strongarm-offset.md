@@ -23,3 +23,7 @@ vss) driving an NMOS StrongARM latch whose input devices are gated by the preamp
 preamplifier pairs stay in saturation up to the latch threshold. The measured sensitivities are
 0.93 for the input devices, 0.59 for the latch input devices and 0.085 for the cross-coupled NMOS,
 and comp_offset gives a sigma of 3.9 mV over 30 samples at tt.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

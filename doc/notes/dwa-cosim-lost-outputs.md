@@ -2,7 +2,8 @@
 
 ## Seen
 
-In the first whole-modulator runs the logic reported count 3 while the DAC applied one element, and
+In the first whole-modulator runs (schematic with the co-simulated logic, tt, single decks in work
+folders before commit 7b5fb2f) the logic reported count 3 while the DAC applied one element, and
 the loop ran away to the rail. The event dump of the logic's pins showed the thermometer inputs
 changing 52 ps apart (t1 and t2, then t0) and only the last of the resulting selection changes
 (sel2) reaching the DAC drivers. It happened after a few clocks at reltol 1e-4 and at once at

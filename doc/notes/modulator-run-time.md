@@ -2,8 +2,8 @@
 
 ## Seen
 
-The first whole-modulator deck (reltol 1e-4, 1 ns step, sparse solver) took 22.5 min for 161 clocks
-at tt on its own, 8.4 CPU s per clock. Twenty `mod_dc` runs (5 levels at 4 corners) and two
+The first whole-modulator deck (schematic, reltol 1e-4, 1 ns step, sparse solver) took 22.5 min for
+161 clocks at tt on its own, run as a single deck in a work folder, 8.4 CPU s per clock. Twenty `mod_dc` runs (5 levels at 4 corners) and two
 `mod_peak` runs at that rate, with 32 + 128 clocks each, would take about 60 min on 8 cores, over
 the 45 min that the whole `signoff run` may take.
 

@@ -13,3 +13,7 @@ Two more things are needed for a clean operating point. Every node that floats a
 (integrator 2's inputs get one through 1 GOhm from its buffered outputs in ota1_loop), and nodesets
 help. When the operating point fails, ngspice falls back to a transient one in which the inductors
 are not shorts. That run gave vocm = 0.44 V and looked valid, so you should read vocm in every log.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

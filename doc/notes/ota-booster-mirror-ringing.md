@@ -8,3 +8,7 @@ phase 1 network at ss_cold, where OTA2 holds with a feedback factor near 0.95 an
 
 The mirrors and pairs are now at L 1 um, and the booster gain is about 15 at tt. ota2_loop gives
 75 degrees or more in phase 1 at every corner with no extra load on x2.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

@@ -8,3 +8,7 @@ and ota1_gain fell to 46.6 dB at +-0.4 V.
 vfold is now 5 uA (2.5 uA in OTA2) through an rppd resistor. With the bias cell the product I R
 follows the sink overdrive, and vfold stays between 0.14 V (ss_cold) and 0.24 V (ss at 105 C with
 bcs passives). The same scheme sets the drop across the top PMOS sources.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

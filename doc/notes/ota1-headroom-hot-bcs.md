@@ -8,3 +8,7 @@ of 10 uA. The I R drops that set vfold and the top-source voltage grow with it, 
 The PMOS cascodes were widened from 54 to 81 um (with their bias replica, so the density matches), the
 booster pairs from 2 to 4 um and vfold was lowered from 0.23 to 0.2 V at tt. The crossing now gives
 57.2 dB, and tt 67 dB.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

@@ -9,3 +9,7 @@ Each NMOS cascode now has a booster, a PMOS pair with an NMOS mirror load that h
 vfold. The fold side rises about tenfold and ota1_gain gives 67 dB at tt and 59 dB at ss_hot across
 +-0.4 V. The boosters take 10 uA of OTA1's budget. If you shrink them, keep the mirror at L 1 um
 (see ota-booster-mirror-ringing).
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*

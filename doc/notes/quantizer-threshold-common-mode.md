@@ -28,3 +28,7 @@ gives +-0.3825 V (ss_cold) to +-0.4125 V (tt).
 The thresholds still depend on how stiff the adder's sources are. With bare 1 kOhm sources on inp,
 x1 and x2 they spread from +-0.389 V to +-0.444 V, and with 1 pF on each node, as the integrator
 capacitors provide in the modulator, from +-0.3825 V to +-0.4125 V.
+
+*Source of the figures: the schematic, in runs of the benches named above with `signoff sim` in
+work folders during the first-cut design, before commit 7b5fb2f. The rows' figures in CI are in the
+README's results table.*
