@@ -4,13 +4,16 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/vindsm.toml
+BLOCK_CONFIG := signoff/ota1.toml
+LAYOUT := build/layout/ota1.gds
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 COSIM := build/cosim/dwa_cosim.so
 VIN ?= 0.18
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim tables venv pytest sim signoff test pending clean
+.PHONY: all cosim layout tables venv pytest sim signoff test pending clean
 
 all: cosim
 
@@ -21,6 +24,12 @@ $(COSIM): rtl/dwa_cosim.v rtl/dwa.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/dwa_cosim.v ../../rtl/dwa.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	test -f $(COSIM)
+
+# OTA1 layout from the kit's PCells
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ota1.py design/ota1.sp
+	$(LAYOUT_PYTHON) layout/ota1.py $@
 
 # sizing tables from gm/ID and on-resistance sweeps
 tables: venv
@@ -41,8 +50,12 @@ pytest: venv
 sim: cosim venv
 	signoff sim $(CONFIG) mod_dc --corner tt --at vin=$(VIN)
 
-signoff: cosim venv
-	signoff run $(CONFIG)
+# the drawn OTA1 first, then the modulator; both run, and either failing fails the target
+signoff: cosim venv layout
+	status=0; \
+	signoff run $(BLOCK_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; grep -v '^\s*$$' signoff/pending

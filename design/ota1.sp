@@ -83,30 +83,4 @@ XS7P sensep p1b cmfb vdd sg13_lv_pmos w=1u l=0.2u ng=1
 XS8N sensen p1 cmfb vss sg13_lv_nmos w=0.5u l=0.2u ng=1
 XS8P sensen p1b cmfb vdd sg13_lv_pmos w=1u l=0.2u ng=1
 
-* bottom plates (5 %) and wires
-XCP1 outp vss cparasitic c=11f
-XCP2 outn vss cparasitic c=11f
-XCP3 sharep vss cparasitic c=6.5f
-XCP4 sharen vss cparasitic c=6.5f
-XCP5 sensep vss cparasitic c=4f
-XCP6 sensen vss cparasitic c=4f
-XCP7 cmfb vss cparasitic c=6f
-XCP8 tail vss cparasitic c=5f
-XCP9 foldp vss cparasitic c=7f
-XCP10 foldn vss cparasitic c=7f
-XCP11 topp vss cparasitic c=4f
-XCP12 topn vss cparasitic c=4f
-XCP13 gatep vss cparasitic c=5f
-XCP14 gaten vss cparasitic c=5f
-XCP15 ibias vss cparasitic c=12f
-XCP16 vsink vss cparasitic c=8f
-XCP17 vfold vss cparasitic c=6f
-XCP18 vcasp vss cparasitic c=6f
-XCP19 replica vss cparasitic c=4f
-XCP20 boostp vss cparasitic c=5f
-XCP21 boostn vss cparasitic c=5f
-XCP22 mirp vss cparasitic c=5f
-XCP23 mirn vss cparasitic c=5f
-XCP24 inp vss cparasitic c=3f
-XCP25 inn vss cparasitic c=3f
 .ends ota1
