@@ -13,7 +13,7 @@ VIN ?= 0.18
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim layout tables venv pytest sim signoff test pending clean
+.PHONY: all cosim layout picture tables venv pytest sim signoff test pending clean
 
 all: cosim
 
@@ -30,6 +30,10 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/ota1.py design/ota1.sp
 	$(LAYOUT_PYTHON) layout/ota1.py $@
+
+# picture of the layout for the documents
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/ota1_layout.png
 
 # sizing tables from gm/ID and on-resistance sweeps
 tables: venv
