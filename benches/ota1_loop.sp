@@ -98,9 +98,19 @@ XCP11 sump vss cparasitic c=4f
 XCP12 sumn vss cparasitic c=4f
 .ends network1
 
+* chopper held straight for the operating point and AC
+Vch1 ch1src 0 {vdd}
+Vch1b ch1bsrc 0 0
+Vch2 ch2src 0 0
+Vch2b ch2bsrc 0 {vdd}
+Rch1 ch1src chop1 100
+Rch1b ch1bsrc chop1b 100
+Rch2 ch2src chop2 100
+Rch2b ch2bsrc chop2b 100
+
 * amplifier with its network, the loop broken at the amplifier inputs
 Xnet sump sumn outp outn inp inn refp refn p1 p1d p1db p2 hi hib lo lob vdd 0 network1
-Xota gatep gaten outp outn ibias1 vcm p1 p1b p2 p2b vdd 0 ota1
+Xota gatep gaten outp outn ibias1 vcm p1 p1b p2 p2b chop1 chop1b chop2 chop2b vdd 0 ota1
 Lbreakp sump gatep 1k
 Lbreakn sumn gaten 1k
 

@@ -23,8 +23,18 @@ XCW2 p1b 0 cparasitic c=50f
 XCW3 p2 0 cparasitic c=50f
 XCW4 p2b 0 cparasitic c=50f
 
+* chopper held straight for the operating point and AC
+Vch1 ch1src 0 {vdd}
+Vch1b ch1bsrc 0 0
+Vch2 ch2src 0 0
+Vch2b ch2bsrc 0 {vdd}
+Rch1 ch1src chop1 100
+Rch1b ch1bsrc chop1b 100
+Rch2 ch2src chop2 100
+Rch2b ch2bsrc chop2b 100
+
 * device under test with a next-stage sampling load
-Xota inp inn outp outn ibias vcm p1 p1b p2 p2b vdd 0 ota1
+Xota inp inn outp outn ibias vcm p1 p1b p2 p2b chop1 chop1b chop2 chop2b vdd 0 ota1
 XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 

@@ -79,9 +79,12 @@ Rlob2 lobsrc lob2 100
 .include design/integrator1.sp
 .include design/integrator2.sp
 
+* chopper clock, toggling on each rising edge of phase 2 as in the modulator
+Xchop p2 p2b chop1 chop1b chop2 chop2b vdd 0 chopgen
+
 * integrator 1, loaded by integrator 2 and by the adder's x1 branch (200 fF a side)
 Xint1 inp inn refp refn vcm x1p x1n ibias1 p1 p1b p1d p1db p2 p2b
-+ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 vdd 0 integrator1
++ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 chop1 chop1b chop2 chop2b vdd 0 integrator1
 Xint2 x1p x1n refn vcm x2p x2n ibias2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
 XA1P x1p addx1p p1d p1db vdd 0 tgate wn=1u wp=2u l=0.5u
 XA1N x1n addx1n p1d p1db vdd 0 tgate wn=1u wp=2u l=0.5u

@@ -1,9 +1,9 @@
 * Integrator 1 with the feedback DAC on its sampling capacitors
 .subckt integrator1 inp inn refp refn vcm x1p x1n ibias p1 p1b p1d p1db p2 p2b
-+ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 vdd vss
++ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 chop1 chop1b chop2 chop2b vdd vss
 
 * amplifier: the p-side capacitors feed its inverting input, so x1 integrates +(u - v)
-Xota sump sumn x1p x1n ibias vcm p1 p1b p2 p2b vdd vss ota1
+Xota sump sumn x1p x1n ibias vcm p1 p1b p2 p2b chop1 chop1b chop2 chop2b vdd vss ota1
 
 * integrating capacitors, 2 pF, bottom plates on the outputs
 XCIP sumn x1p cap_cmim w=36.5u l=36.5u

@@ -4,10 +4,11 @@
 * clocks and bias
 xclock phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db p2late clkc vdd vss clockgen
 xbias ibias1 ibias2 vdd vss bias
+xchop p2 p2b chop1 chop1b chop2 chop2b vdd vss chopgen
 
 * loop filter
 xint1 inp inn refp refn vcm x1p x1n ibias1 p1 p1b p1d p1db p2 p2b
-+ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 vdd vss integrator1
++ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 chop1 chop1b chop2 chop2b vdd vss integrator1
 xint2 x1p x1n refn vcm x2p x2n ibias2 p1 p1b p1d p1db p2 p2b p2d p2db vdd vss integrator2
 
 * quantizer

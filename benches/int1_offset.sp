@@ -1,0 +1,127 @@
+Integrator 1 untrimmed input offset
+
+* 4 warm-up clocks, then 16 measured clocks
+.param period=195.3125n
+
+* supplies, references, bias and the ladder mid tap
+Vsupply vdd 0 {vdd}
+Vrefp refpsrc 0 {vrefp}
+Vrefn refnsrc 0 {vrefn}
+Rrefp refpsrc refp 20
+Rrefn refnsrc refn 20
+Xbias ibias1 ibias2 vdd 0 bias
+Vmid mid 0 {(vrefp + vrefn) / 2}
+Rmid mid vcm 15k
+XCvcm vcm 0 cap_cmim w=25.8u l=25.8u
+
+* input at 0 V differential through 1 kOhm a side
+Vin insrc 0 {vicm}
+Rinp insrc inp 1k
+Rinn insrc inn 1k
+
+* free-running phases, starting inside phase 2
+Vp1 p1src 0 PULSE(0 {vdd} 97.65625n 0.5n 0.5n 92.1n {period})
+Vp1b p1bsrc 0 PULSE({vdd} 0 97.65625n 0.5n 0.5n 92.1n {period})
+Vp1d p1dsrc 0 PULSE(0 {vdd} 97.65625n 0.5n 0.5n 93.1n {period})
+Vp1db p1dbsrc 0 PULSE({vdd} 0 97.65625n 0.5n 0.5n 93.1n {period})
+Vp2 p2src 0 PULSE({vdd} 0 92.6n 0.5n 0.5n 102.2125n {period})
+Vp2b p2bsrc 0 PULSE(0 {vdd} 92.6n 0.5n 0.5n 102.2125n {period})
+Vp2d p2dsrc 0 PULSE({vdd} 0 93.6n 0.5n 0.5n 102.2125n {period})
+Vp2db p2dbsrc 0 PULSE(0 {vdd} 93.6n 0.5n 0.5n 102.2125n {period})
+Rp1 p1src p1 100
+Rp1b p1bsrc p1b 100
+Rp1d p1dsrc p1d 100
+Rp1db p1dbsrc p1db 100
+Rp2 p2src p2 100
+Rp2b p2bsrc p2b 100
+Rp2d p2dsrc p2d 100
+Rp2db p2dbsrc p2db 100
+XCW1 p1 0 cparasitic c=50f
+XCW2 p1b 0 cparasitic c=50f
+XCW3 p1d 0 cparasitic c=50f
+XCW4 p1db 0 cparasitic c=50f
+XCW5 p2 0 cparasitic c=50f
+XCW6 p2b 0 cparasitic c=50f
+XCW7 p2d 0 cparasitic c=50f
+XCW8 p2db 0 cparasitic c=50f
+
+* DAC codes +0.2 V and -0.2 V in turn: elements 0 and 1 high on even clocks, element 2 on odd ones,
+* so that over two clocks each element gives exactly zero and only the offset moves x1
+Veven evensrc 0 PULSE(0 {vdd} 193.5n 0.5n 0.5n 91n {2 * period})
+Vevenb evenbsrc 0 PULSE({vdd} 0 193.5n 0.5n 0.5n 91n {2 * period})
+Vodd oddsrc 0 PULSE(0 {vdd} {193.5n + period} 0.5n 0.5n 91n {2 * period})
+Voddb oddbsrc 0 PULSE({vdd} 0 {193.5n + period} 0.5n 0.5n 91n {2 * period})
+Rhi0 evensrc hi0 100
+Rhib0 evenbsrc hib0 100
+Rlo0 oddsrc lo0 100
+Rlob0 oddbsrc lob0 100
+Rhi1 evensrc hi1 100
+Rhib1 evenbsrc hib1 100
+Rlo1 oddsrc lo1 100
+Rlob1 oddbsrc lob1 100
+Rhi2 oddsrc hi2 100
+Rhib2 oddbsrc hib2 100
+Rlo2 evensrc lo2 100
+Rlob2 evenbsrc lob2 100
+
+.include design/integrator1.sp
+.include design/integrator2.sp
+
+* chopper clock, toggling on each rising edge of phase 2 as in the modulator
+Xchop p2 p2b chop1 chop1b chop2 chop2b vdd 0 chopgen
+
+* integrator 1, loaded by integrator 2 and by the adder's x1 branch (200 fF a side)
+Xint1 inp inn refp refn vcm x1p x1n ibias1 p1 p1b p1d p1db p2 p2b
++ hi0 hib0 lo0 lob0 hi1 hib1 lo1 lob1 hi2 hib2 lo2 lob2 chop1 chop1b chop2 chop2b vdd 0 integrator1
+Xint2 x1p x1n refn vcm x2p x2n ibias2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
+XA1P x1p addx1p p1d p1db vdd 0 tgate wn=1u wp=2u l=0.5u
+XA1N x1n addx1n p1d p1db vdd 0 tgate wn=1u wp=2u l=0.5u
+XR1P addx1p vcm p2d p2db vdd 0 tgate wn=1u wp=2u l=0.5u
+XR1N addx1n vcm p2d p2db vdd 0 tgate wn=1u wp=2u l=0.5u
+XCA1P refn addx1p cap_cmim w=11.5u l=11.5u
+XCA1N refn addx1n cap_cmim w=11.5u l=11.5u
+
+* adder's x2 branch (140 fF a side) on integrator 2
+XA2P x2p addx2p p1d p1db vdd 0 tgate wn=1u wp=2u l=0.5u
+XA2N x2n addx2n p1d p1db vdd 0 tgate wn=1u wp=2u l=0.5u
+XR2P addx2p vcm p2d p2db vdd 0 tgate wn=1u wp=2u l=0.5u
+XR2N addx2n vcm p2d p2db vdd 0 tgate wn=1u wp=2u l=0.5u
+XCA2P refn addx2p cap_cmim w=9.6u l=9.6u
+XCA2N refn addx2n cap_cmim w=9.6u l=9.6u
+
+* start each CMFB node at its DC value, set through 1 GOhm by a servo on the output common mode
+* (the path is far too slow to matter in the transient)
+Bstart1 start1 0 V = min(max(v(xint1.xota.vsink) + 10 * ((v(x1p) + v(x1n)) / 2 - v(vcm)), 0), {vdd})
+Bstart2 start2 0 V = min(max(v(xint2.xota.vsink) + 10 * ((v(x2p) + v(x2n)) / 2 - v(vcm)), 0), {vdd})
+Rstart1 start1 xint1.xota.cmfb 1G
+Rstart2 start2 xint2.xota.cmfb 1G
+
+* start both integrators at zero with their inputs at refn
+.ic v(xint1.sump)={vrefn} v(xint1.sumn)={vrefn} v(xint2.sump)={vrefn} v(xint2.sumn)={vrefn}
+
+* start the bias cell in its live state
+.nodeset v(xbias.vn)=0.35 v(xbias.vp)={vdd - 0.55} v(xbias.x)=0.02
+
+* shunt every node with 1 TOhm, because without it the transient stops on 'timestep too small'
+.option rshunt=1e12
+
+.control
+save v(x1p) v(x1n)
+
+echo "int1_offset: 4 warm-up clocks, then 16 clocks of alternating DAC codes at zero input"
+tran 0.1n 4.05u
+
+* x1 90 ns into phase 2 of clocks 4 and 20, in the same chopper state and DAC code
+let x1 = v(x1p) - v(x1n)
+meas tran xfirst find x1 at=871.25n
+meas tran xlast find x1 at=3996.25n
+let drift = xlast - xfirst
+
+* input-referred: x1 moves by a1 = Cs / Ci = 0.5 times the input each clock
+let offset = 1000 * drift / (0.5 * 16)
+let percent = 0.1 * offset / 0.6
+echo "drift_v = $&drift"
+echo "offset_mv = $&offset"
+echo "offset_pct = $&percent"
+.endc
+.end
