@@ -27,7 +27,8 @@ POLY_GAP = 0.04     # stripe to gate
 ISLAND_GAP = 0.40
 TAP_GAP = 0.60
 TAP_WIDTH = 1.00
-SLOT_PITCH = 0.52   # M2 straps over a row
+SLOT_START = 0.20   # M2 straps over a row
+SLOT_PITCH = 0.52
 STRAP = 0.30        # M2 strap height, M3 trunk width
 BAR_NEAR, BAR_FAR = 0.36, 0.76
 LEVEL_PITCH = 0.52
@@ -231,12 +232,14 @@ class Block:
 class Island:
     devices: list
     first: str = ""
+    w: float = 0.0
 
 
 @dataclass
 class Stripe:
     x: float
     net: str
+    w: float        # height of its island
 
 
 @dataclass
@@ -244,6 +247,7 @@ class Finger:
     x: float        # centre of the gate
     net: str        # gate net
     side: str       # "bottom" or "top" bar, "" for a dummy
+    w: float        # height of its island
 
 
 class Row:
@@ -252,13 +256,21 @@ class Row:
     Source and drain nets are strapped on Metal2 over the active area (straps=True), gates are joined
     by poly bars below or above the row with Metal2 levels on them."""
 
-    def __init__(self, block, name, islands, body, sides=None, dummies=True, straps=True, slots=()):
-        self.block, self.name, self.body, self.straps = block, name, body, straps
+    def __init__(self, block, name, islands, body, sides=None, dummies=True, straps=True, slots=(), body_slot=True):
+        self.block, self.name, self.body, self.straps, self.body_slot = block, name, body, straps, body_slot
+        taps = [n for n, island in enumerate(islands) if island == "tap"]
+        islands = [island for island in islands if island != "tap"]
         devices = [block.devices[device] for island in islands for device in island.devices]
         self.kind = "pmos" if devices[0].model.endswith("pmos") else "nmos"
-        self.w, self.l = devices[0].finger, devices[0].l
-        if any(abs(d.finger - self.w) > 1e-6 or d.l != self.l or d.model != devices[0].model for d in devices):
-            raise ValueError(f"row {name} mixes finger sizes")
+        self.l = devices[0].l
+        if any(d.l != self.l or d.model != devices[0].model for d in devices):
+            raise ValueError(f"row {name} mixes lengths or models")
+        for island in islands:
+            widths = {round(block.devices[d].finger, 4) for d in island.devices}
+            if len(widths) > 1:
+                raise ValueError(f"row {name}: the island {island.devices} mixes finger widths")
+            island.w = widths.pop()
+        self.w = max(island.w for island in islands)
         for device in devices:
             block.fingers[device.name] = block.fingers.get(device.name, 0) + 1
         self.pitch = self.l + 2 * POLY_GAP + SD
@@ -267,8 +279,11 @@ class Row:
 
         # lay the parts out from x = 0
         parts, x = [], 0.0
-        ends = [("dummy", Island([None]))] if dummies else []
-        order = [("tap", None)] + ends + [("island", island) for island in islands] + ends[::-1] + [("tap", None)]
+        ends = [("dummy", Island([None], w=self.w))] if dummies else []
+        middle = [("island", island) for island in islands]
+        for n in reversed(taps):
+            middle.insert(n, ("tap", None))
+        order = [("tap", None)] + ends + middle + ends[::-1] + [("tap", None)]
         for n, (kind, island) in enumerate(order):
             if n:
                 x += TAP_GAP if "tap" in (kind, order[n - 1][0]) else ISLAND_GAP
@@ -310,29 +325,36 @@ class Row:
                 self.taps.append(x + TAP_WIDTH / 2)
                 continue
             count = len(island.devices)
-            block.pcell(self.kind, {"w": f"{round(self.w * count, 4):g}u", "l": f"{self.l:g}u", "ng": str(count)}, x, y)
+            block.pcell(self.kind, {"w": f"{round(island.w * count, 4):g}u", "l": f"{self.l:g}u", "ng": str(count)}, x, y)
             nets = self.chain(island)
-            self.stripes += [Stripe(x + SD / 2 + n * self.pitch, net) for n, net in enumerate(nets)]
+            if island.devices == [None]:
+                tap = x - TAP_GAP - TAP_WIDTH / 2 if x < x_centre else x + self.pitch + SD + TAP_GAP + TAP_WIDTH / 2
+                block.box("Metal1", min(tap, x), y + self.w / 2 - 0.08, max(tap, x + self.pitch + SD), y + self.w / 2 + 0.08)
+                continue_stripes = self.body_slot
+            else:
+                continue_stripes = True
+            if continue_stripes:
+                self.stripes += [Stripe(x + SD / 2 + n * self.pitch, net, island.w) for n, net in enumerate(nets)]
             for n, name in enumerate(island.devices):
                 centre = x + SD + POLY_GAP + self.l / 2 + n * self.pitch
                 if name is None:
-                    self.fingers.append(Finger(centre, self.body, ""))
+                    self.fingers.append(Finger(centre, self.body, "", island.w))
                     self._dummy_gate(centre, x + SD / 2 if x < x_centre else x + SD / 2 + self.pitch)
                 else:
                     net = self.block.devices[name].nets[1]
-                    self.fingers.append(Finger(centre, net, self.sides.get(net, "bottom")))
+                    self.fingers.append(Finger(centre, net, self.sides.get(net, "bottom"), island.w))
         self.right = x0 + self.width
         if self.kind == "pmos":
-            active = [x0 + x for kind, _, x in self.parts if kind != "tap"]
-            block.box("pSD", active[0] - 0.18, y - 0.30, self.taps[-1] - TAP_WIDTH / 2 - TAP_GAP + 0.18, y + self.w + 0.30)
+            for left, right in zip(self.taps, self.taps[1:]):
+                block.box("pSD", left + TAP_WIDTH / 2 + TAP_GAP - 0.18, y - 0.30, right - TAP_WIDTH / 2 - TAP_GAP + 0.18, y + self.w + 0.30)
             block.box("NWell", x0 - 0.24, y - 0.31, self.right + 0.24, y + max(self.w, self.tap_height) + 0.31)
         self._bars()
         if self.straps:
             self._straps()
-        else:
-            for x in self.taps:
+        if not self.straps or not self.body_slot:
+            for x, end in zip(self.taps, ("left", "right")):
                 block.via(x, y + self.tap_height / 2, "Metal1", "Metal2", 90)
-                block.strap(self.body, y + self.tap_height / 2, x - 0.3, x + 0.3, self.name)
+                block.strap(self.body, y + self.tap_height / 2, x - 0.3, x + 0.3, f"{self.name}:{end}")
 
     def _dummy_gate(self, centre, outer):
         """Tie a dummy's gate to its outer stripe below the row."""
@@ -369,7 +391,8 @@ class Row:
                 half = max(self.l, 0.30) / 2
                 block.box("GatPoly", run[0].x - half, near, run[-1].x + half, far)
                 for finger in run:
-                    block.box("GatPoly", finger.x - self.l / 2, edge + sign * 0.1, finger.x + self.l / 2, far)
+                    own = self.y if side == "bottom" else self.y + finger.w
+                    block.box("GatPoly", finger.x - self.l / 2, own + sign * 0.1, finger.x + self.l / 2, far)
                     block.box("Cont", finger.x - 0.08, centre - 0.08, finger.x + 0.08, centre + 0.08)
                 tall = 0.155 if len(run) == 1 else 0.105
                 block.box("Metal1", run[0].x - 0.155, centre - tall, run[-1].x + 0.155, centre + tall)
@@ -394,20 +417,21 @@ class Row:
         for stripe in self.stripes:
             low, high = spans.get(stripe.net, (stripe.x, stripe.x))
             spans[stripe.net] = (min(low, stripe.x), max(high, stripe.x))
-        low, high = spans.get(self.body, (self.taps[0], self.taps[-1]))
-        spans[self.body] = (min(low, self.taps[0]), max(high, self.taps[-1]))
-        order = self.slots + [net for net in spans if net not in self.slots]
-        self.slot_y = {}
-        for slot, net in enumerate(order):
-            y = self.y + 0.30 + slot * SLOT_PITCH
-            if y + 0.25 > self.y + self.w:
-                raise ValueError(f"row {self.name}: {len(order)} straps do not fit over w = {self.w} um")
-            self.slot_y[net] = y
-            block.strap(net, y, *spans[net], self.name)
+        if self.body_slot:
+            low, high = spans.get(self.body, (self.taps[0], self.taps[-1]))
+            spans[self.body] = (min(low, self.taps[0]), max(high, self.taps[-1]))
+        order = [net for net in self.slots if net in spans] + [net for net in spans if net not in self.slots]
+        self.slot_y = {net: self.y + SLOT_START + n * SLOT_PITCH for n, net in enumerate(order)}
+        for net in order:
+            block.strap(net, self.slot_y[net], *spans[net], self.name)
         for stripe in self.stripes:
-            block.via(stripe.x, self.slot_y[stripe.net], "Metal1", "Metal2", 90)
-        for x in self.taps:
-            block.via(x, self.slot_y[self.body], "Metal1", "Metal2", 90)
+            y = self.slot_y[stripe.net]
+            if y + 0.145 > self.y + stripe.w:
+                raise ValueError(f"row {self.name}: the strap of {stripe.net} lies above its island")
+            block.via(stripe.x, y, "Metal1", "Metal2", 90)
+        if self.body_slot:
+            for x in self.taps:
+                block.via(x, self.slot_y[self.body], "Metal1", "Metal2", 90)
 
     def place_under(self, x_centre, y_top):
         """Place the row with its top extent at y_top; returns its bottom extent."""
@@ -417,15 +441,21 @@ class Row:
 
 def main():
     block = Block("ota1", ROOT / "design" / "ota1.sp")
-    rows = {"sources": current_sources(block), "cascodes": pmos_cascodes(block)}
+    rows = {"sources": current_sources(block), "topchop": top_chopper(block), "cascodes": pmos_cascodes(block)}
     rows.update(boosters(block))
     rows.update(input_pair(block))
+    rows["inchop"] = input_chopper(block)
     rows["ncascodes"] = nmos_cascodes(block)
-    rows["sinks"] = sinks(block)
+    rows["foldchop"] = fold_chopper(block)
+    rows.update(booster_chopper(block))
+    rows.update(sinks(block))
     rows.update(cmfb_switches(block))
     y = floorplan(rows)
-    channel(block, rows["cmfb_n"], rows["cmfb_p"], ["outp", "sharep", "sensep", "vcm", "cmfb", "vsink", "sensen", "sharen", "outn"])
-    y = capacitors(block, y - GAP)
+    channel(block, "booster_channel", rows["bchop_n"], rows["bchop_p"], ["gaten", "drivea", "gatep", "driveb"])
+    channel(block, "cmfb_channel", rows["cmfb_n"], rows["cmfb_p"],
+            ["outp", "sharep", "sensep", "vcm", "cmfb", "vsink", "sensen", "sharen", "outn"])
+    cmfb_capacitors(block, y - GAP)
+    load_capacitors(block, rows)
     resistors(block, rows)
     wiring(block, rows)
     block.probes = ["cmfb", "vsink"]
@@ -438,53 +468,92 @@ def repeat(name, count):
 
 
 def current_sources(block):
-    """PMOS current sources on ibias, interleaved in pairs of fingers around each drain, mirror-symmetric."""
-    units = "B1 T SP T BTP SN T SN D T T D SP T SP BTN T SN T B2".split()
-    names = {"B1": "XMB1", "B2": "XMB2", "T": "XMT", "SP": "XMSP", "SN": "XMSN", "BTP": "XMBTP", "BTN": "XMBTN", "D": "XMD"}
+    """PMOS current sources on ibias, in pairs of fingers around each drain, mirror-symmetric about a middle tap."""
+    units = "B1 T SA T BTA SB T T T T SB T D D T SA T T T T SA BTB T SB T B2".split()
+    names = {"B1": "XMB1", "B2": "XMB2", "T": "XMT", "SA": "XMSA", "SB": "XMSB", "BTA": "XMBTA", "BTB": "XMBTB", "D": "XMD"}
     fingers = [names[unit] for unit in units for _ in range(2)]
-    return Row(block, "sources", [Island(fingers, first="vdd")], "vdd",
-               slots=["vdd", "tail", "topp", "topn", "ibias", "vsink", "vfold", "boostp", "boostn"])
+    half = len(fingers) // 2
+    # a tap in the middle keeps every P+ area within 20 um of a well tie (LU.a)
+    return Row(block, "sources", [Island(fingers[:half], "vdd"), "tap", Island(fingers[half:], "vdd")], "vdd",
+               slots=["vdd", "tail", "topa", "topb", "ibias", "vsink", "vfold", "boosta", "boostb"])
+
+
+def top_chopper(block):
+    """PMOS chopper between the top sources and the PMOS cascodes, one island, chop1b and chop2b fingers alternating."""
+    fingers = ["XCT1", "XCT3", "XCT2", "XCT4"] * 2
+    return Row(block, "topchop", [Island(fingers, "sourcetp")], "vdd", sides={"chop2b": "top"}, body_slot=False)
 
 
 def pmos_cascodes(block):
     """PMOS cascodes in islands of three fingers, alternating sides, with the vcasp replica in the middle."""
-    islands = [Island(repeat("XMPCP", 3), "topp"), Island(repeat("XMPCN", 3), "topn"), Island(repeat("XMPCP", 3), "topp"),
+    islands = [Island(repeat("XMPCP", 3), "sourcetp"), Island(repeat("XMPCN", 3), "sourcetn"), Island(repeat("XMPCP", 3), "sourcetp"),
                Island(repeat("XMPR", 3), "vcasp"),
                Island(repeat("XMPCN", 3), "outn"), Island(repeat("XMPCP", 3), "outp"), Island(repeat("XMPCN", 3), "outn")]
-    return Row(block, "cascodes", islands, "vdd", slots=["vdd", "topp", "topn", "outp", "outn", "vcasp", "replica"])
+    return Row(block, "cascodes", islands, "vdd", slots=["vdd", "sourcetp", "sourcetn", "outp", "outn", "vcasp", "replica"])
 
 
 def boosters(block):
     """Cascode boosters: the PMOS pairs beside the PMOS cascodes, the NMOS mirrors beside the input pair."""
     return {
-        "boostp": Row(block, "boostp", [Island(["XMBAP", "XMBBP"], "gatep")], "vdd", sides={"vfold": "top"}),
-        "boostn": Row(block, "boostn", [Island(["XMBBN", "XMBAN"], "mirn")], "vdd", sides={"vfold": "top"}),
-        "mirrorp": Row(block, "mirrorp", [Island(["XMBDP", "XMBLP"], "mirp")], "vss"),
-        "mirrorn": Row(block, "mirrorn", [Island(["XMBLN", "XMBDN"], "gaten")], "vss"),
+        "boosta": Row(block, "boosta", [Island(["XMBAA", "XMBBA"], "drivea")], "vdd", sides={"vfold": "top"}),
+        "boostb": Row(block, "boostb", [Island(["XMBBB", "XMBAB"], "mirb")], "vdd", sides={"vfold": "top"}),
+        "mirrora": Row(block, "mirrora", [Island(["XMBDA", "XMBLA"], "mira")], "vss"),
+        "mirrorb": Row(block, "mirrorb", [Island(["XMBLB", "XMBDB"], "driveb")], "vss"),
     }
 
 
 def input_pair(block):
-    """Input pair in two rows, ABBAAB over BAABBA, so both halves share one centroid; dummies and taps on tail."""
+    """Input pair in two rows, ABBAABBAAB over BAABBAABBA, so both halves share one centroid; dummies and taps on tail."""
     a, b = "XM1", "XM2"
-    sides = {"inn": "top"}
+    lower = [a, b, b, a, a, b, b, a, a, b]
+    upper = [b if name == a else a for name in lower]
+    sides = {"gateb": "top"}
     return {
-        "pair_upper": Row(block, "pair_upper", [Island([b, a, a, b, b, a], "foldp")], "tail", sides=sides),
-        "pair_lower": Row(block, "pair_lower", [Island([a, b, b, a, a, b], "foldn")], "tail", sides=sides),
+        "pair_upper": Row(block, "pair_upper", [Island(upper, "foldb")], "tail", sides=sides),
+        "pair_lower": Row(block, "pair_lower", [Island(lower, "folda")], "tail", sides=sides),
     }
+
+
+def input_chopper(block):
+    """NMOS input chopper under the pair, chop1 and chop2 fingers alternating."""
+    fingers = ["XCI1", "XCI3", "XCI2", "XCI4"] * 2
+    return Row(block, "inchop", [Island(fingers, "gatea")], "vss", sides={"chop2": "top"})
 
 
 def nmos_cascodes(block):
     """NMOS cascodes, one finger an island, P N N P."""
-    islands = [Island(["XMNCP"], "foldp"), Island(["XMNCN"], "foldn"), Island(["XMNCN"], "outn"), Island(["XMNCP"], "outp")]
+    islands = [Island(["XMNCP"], "sourcep"), Island(["XMNCN"], "sourcen"), Island(["XMNCN"], "outn"), Island(["XMNCP"], "outp")]
     return Row(block, "ncascodes", islands, "vss", sides={"gaten": "top"})
 
 
+def fold_chopper(block):
+    """NMOS chopper between the fold nodes and the NMOS cascode sources."""
+    fingers = ["XCF1", "XCF3", "XCF2", "XCF4"] * 2
+    return Row(block, "foldchop", [Island(fingers, "sourcen")], "vss", sides={"chop2": "top"}, body_slot=False)
+
+
+def booster_chopper(block):
+    """Booster outputs chopped onto the cascode gates: NMOS over PMOS transmission gates across a channel."""
+    rows = {}
+    for kind, body in (("N", "vss"), ("P", "vdd")):
+        fingers = [name.format(kind) for name in ("XCB1{}", "XCB3{}", "XCB2{}", "XCB4{}")]
+        sides = {"chop1": "top", "chop2": "top"} if kind == "N" else {}
+        rows[f"bchop_{kind.lower()}"] = Row(block, f"bchop_{kind.lower()}", [Island(fingers, "gaten")], body, sides=sides,
+                                            dummies=False, straps=False)
+    return rows
+
+
 def sinks(block):
-    """NMOS sinks: fold sinks on vsink and CMFB sinks on cmfb interleaved, replicas at the ends."""
-    fold = ["XMKP", "XMKN", "XMFN", "XMFP", "XMFP", "XMFN", "XMKN", "XMKP", "XMFP", "XMFN", "XMFN", "XMFP", "XMKP", "XMKN"]
-    islands = [Island(["XMR"], "vss"), Island(fold, "foldp"), Island(["XMB3"], "vss")]
-    return Row(block, "sinks", islands, "vss", sides={"cmfb": "top"}, slots=["vss", "foldp", "foldn", "vsink", "vcasp"])
+    """NMOS sinks: CMFB sinks in two rows, AABBBBAA over BBAAAABB, replicas at the ends, fold sinks ABBA beside."""
+    a, b = "XMKA", "XMKB"
+    upper = [a, a, b, b, b, b, a, a]
+    lower = [b if name == a else a for name in upper]
+    slots = ["vss", "folda", "foldb", "vsink", "vcasp"]
+    return {
+        "sinks_upper": Row(block, "sinks_upper", [Island(["XMB3"] + upper + ["XMR"], "vcasp")], "vss", sides={"cmfb": "top"}, slots=slots),
+        "sinks_lower": Row(block, "sinks_lower", [Island(lower, "vss"), Island(["XMFA", "XMFB", "XMFB", "XMFA"], "folda")], "vss",
+                           sides={"cmfb": "top"}, slots=slots),
+    }
 
 
 def cmfb_switches(block):
@@ -501,35 +570,44 @@ def cmfb_switches(block):
 
 GAP = 1.0
 SIDE_GAP = 2.1
-TOP_CHOPPER_ROOM = 3.0
-CHANNEL = 0.9 + 8 * LEVEL_PITCH
+CMFB_CHANNEL = 0.9 + 8 * LEVEL_PITCH
+BOOST_CHANNEL = 0.9 + 3 * LEVEL_PITCH
 
 
 def floorplan(rows):
-    """Stack the rows from the top, centred on x = 0, with the P half of the circuit on the left."""
-    y = rows["sources"].place_under(0, 0) - GAP - TOP_CHOPPER_ROOM
-    cascodes, boostp, boostn = rows["cascodes"], rows["boostp"], rows["boostn"]
+    """Stack the rows from the top, centred on x = 0, with the A half of the circuit on the left."""
+    y = rows["sources"].place_under(0, 0) - GAP
+    y = rows["topchop"].place_under(0, y) - GAP
+    cascodes, boosta, boostb = rows["cascodes"], rows["boosta"], rows["boostb"]
     bottom = cascodes.place_under(0, y)
-    side = cascodes.width / 2 + SIDE_GAP + boostp.width / 2
-    boostp.place(-side, cascodes.y)
-    boostn.place(side, cascodes.y)
-    y = min(bottom, boostp.y - boostp.below) - GAP
+    side = cascodes.width / 2 + SIDE_GAP + boosta.width / 2
+    boosta.place(-side, cascodes.y)
+    boostb.place(side, cascodes.y)
+    y = min(bottom, boosta.y - boosta.below) - GAP
     upper, lower = rows["pair_upper"], rows["pair_lower"]
     y = upper.place_under(0, y) - 0.3
     y = lower.place_under(0, y) - GAP
     upper.block.box("NWell", lower.x0 - 0.24, lower.y - 0.31, lower.right + 0.24, upper.y + upper.height + 0.31)
-    side = upper.width / 2 + 2 * SIDE_GAP + rows["mirrorp"].width / 2
-    rows["mirrorp"].place(-side, lower.y)
-    rows["mirrorn"].place(side, lower.y)
-    y = rows["ncascodes"].place_under(0, y) - GAP
-    y = rows["sinks"].place_under(0, y) - GAP
+    side = upper.width / 2 + 2 * SIDE_GAP + rows["mirrora"].width / 2
+    rows["mirrora"].place(-side, lower.y)
+    rows["mirrorb"].place(side, lower.y)
+    y = rows["inchop"].place_under(0, y) - GAP
+    ncascodes, foldchop = rows["ncascodes"], rows["foldchop"]
+    bottom = ncascodes.place_under(0, y)
+    foldchop.place(ncascodes.width / 2 + SIDE_GAP + foldchop.width / 2, ncascodes.y)
+    switches_n, switches_p = rows["bchop_n"], rows["bchop_p"]
+    switches_n.place(-(ncascodes.width / 2 + SIDE_GAP + switches_n.width / 2), ncascodes.y + ncascodes.height - switches_n.height)
+    switches_p.place(switches_n.x0 + switches_n.width / 2, switches_n.y - BOOST_CHANNEL - switches_p.w)
+    y = min(bottom, foldchop.y - foldchop.below, switches_p.y - switches_p.below) - GAP
+    y = rows["sinks_upper"].place_under(0, y) - GAP
+    y = rows["sinks_lower"].place_under(0, y) - GAP
     switches_n, switches_p = rows["cmfb_n"], rows["cmfb_p"]
     switches_n.place_under(0, y)
-    switches_p.place(0, switches_n.y - CHANNEL - switches_p.w)
+    switches_p.place(0, switches_n.y - CMFB_CHANNEL - switches_p.w)
     return switches_p.y - switches_p.below
 
 
-def channel(block, upper, lower, nets):
+def channel(block, name, upper, lower, nets):
     """Join the stripes of two aligned rows with Metal1 and give each net a Metal2 level in between."""
     if [round(s.x, 3) for s in upper.stripes] != [round(s.x, 3) for s in lower.stripes]:
         raise ValueError("the switch rows are not aligned")
@@ -541,98 +619,160 @@ def channel(block, upper, lower, nets):
         xs = [s.x for s in upper.stripes if s.net == net]
         for x in xs:
             block.via(x, y, "Metal1", "Metal2", 90)
-        block.strap(net, y, min(xs), max(xs), "channel")
+        block.strap(net, y, min(xs), max(xs), name)
     if top - bottom < 0.45 * 2 + (len(nets) - 1) * LEVEL_PITCH:
         raise ValueError("the switch channel is too low for its levels")
 
 
-def capacitors(block, y_top):
-    """MIM capacitors in a row under the switches; bottom plates on Metal5 pads, top plates through TopMetal1 tabs."""
-    plan = [("XCSP", -16.0, -13.5), ("XCCP", -3.0, -6.5), ("XCCN", 6.5, 3.0), ("XCSN", 13.5, 16.0)]
+def cmfb_capacitors(block, y_top):
+    """CMFB capacitors in a row under the switches; bottom plates on Metal5 pads, top plates through TopMetal1 tabs."""
+    # name, x of the bottom-plate pad, x of the top-plate tab
+    plan = [("XCSP", -16.0, -13.5), ("XCCP", -5.0, -8.0), ("XCCN", 5.0, 8.0), ("XCSN", 16.0, 13.5)]
     plates = [block.devices[name].w + 1.2 for name, _, _ in plan]
     x = -(sum(plates) + 1.5 * (len(plates) - 1)) / 2
-    y_mim = y_top - 3.2
+    top = y_top - 3.2
     for (name, x_bottom, x_top), plate in zip(plan, plates):
         device = block.devices[name]
         block.use(name)
-        left, right, top = x + 0.6, x + 0.6 + device.w, y_mim
+        left, right = x + 0.6, x + 0.6 + device.w
         block.pcell("cmim", {"w": f"{device.w:g}u", "l": f"{device.l:g}u"}, left, top - device.l)
-        if name in ("XCCN", "XCSN"):
-            x_bottom, x_top = x_top, x_bottom
         if not (left + 0.5 < x_bottom < right - 0.5 and left + 1.2 < x_top < right - 1.2):
             raise ValueError(f"{name}: the plate connections miss the plates")
         top_net, bottom_net = device.nets
-        block.via(x_bottom, top + 0.3, "Metal2", "Metal5")
-        block.box("Metal4", x_bottom - 0.2, top + 0.1, x_bottom + 0.2, top + 0.5)
-        block.strap(bottom_net, top + 0.3, x_bottom, x_bottom, name, fixed=True)
-        block.box("TopMetal1", x_top - 0.82, top - 1.5, x_top + 0.82, top + 3.0)
-        block.via(x_top, top + 2.18, "Metal2", "TopMetal1")
-        block.box("Metal4", x_top - 0.2, top + 1.98, x_top + 0.2, top + 2.38)
-        block.strap(top_net, top + 2.18, x_top, x_top, name, fixed=True)
+        bottom_plate(block, name, bottom_net, x_bottom, top + 0.3)
+        top_plate(block, name, top_net, x_top, top - 1.5, top + 2.18)
         x += plate + 1.5
-    return y_mim - max(block.devices[name].l for name, _, _ in plan) - 0.6
+
+
+def bottom_plate(block, owner, net, x, y):
+    """A Metal5 plate down to a Metal2 pad."""
+    block.via(x, y, "Metal2", "Metal5")
+    block.box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    block.strap(net, y, x, x, owner, fixed=True)
+
+
+def top_plate(block, owner, net, x, y_plate, y):
+    """A TopMetal1 tab from the top plate at y_plate out to a stack down to a Metal2 pad at y."""
+    block.box("TopMetal1", x - 0.82, y_plate, x + 0.82, y + (0.82 if y > y_plate else -0.82))
+    block.via(x, y, "Metal2", "TopMetal1")
+    block.box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    block.strap(net, y, x, x, owner, fixed=True)
+
+
+def load_capacitors(block, rows):
+    """The output loads over the PMOS rows; their vss bottom plates shield the outputs from the rows below."""
+    edge = rows["cascodes"].y - rows["cascodes"].below
+    for name, sign in (("XCLP", -1), ("XCLN", 1)):
+        device = block.devices[name]
+        block.use(name)
+        inner = sign * 1.6 if sign > 0 else -1.6 - device.w
+        bottom = edge + 2.6
+        block.pcell("cmim", {"w": f"{device.w:g}u", "l": f"{device.l:g}u"}, inner, bottom)
+        top_net, bottom_net = device.nets
+        bottom_plate(block, name, bottom_net, sign * (1.9 + device.w), bottom + device.l / 2)
+        top_plate(block, name, top_net, sign * 5.0, bottom + 1.5, edge - 0.45)
 
 
 def resistors(block, rows):
-    """rppd resistors in 18 to 19 um segments beside the PMOS rows, both ends at the top."""
-    for name, segments, sign in (("XRP", 2, -1), ("XRF", 4, 1)):
+    """rppd resistors in four segments beside the PMOS rows, both ends at the top."""
+    for name, sign in (("XRP", -1), ("XRF", 1)):
         device = block.devices[name]
         block.use(name)
+        segments = 4
         length = device.l / segments
-        edge = max(rows["sources"].width / 2, rows["boostp"].x0 * -1 if sign < 0 else rows["boostn"].right) + 2.0
-        xs = [sign * (edge + 1.4 * n) for n in range(segments)]
-        xs.sort()
+        edge = max(rows["sources"].width / 2, rows["boostb"].right) + 2.0
+        xs = sorted(sign * (edge + 1.4 * n) for n in range(segments))
         top = -1.0
         for n, x in enumerate(xs):
             block.pcell("rppd", {"w": f"{device.w:g}u", "l": f"{length:g}u"}, x - device.w / 2, top - length)
             if n:
                 y = top - length - 0.28 if n % 2 else top + 0.28
                 block.box("Metal1", xs[n - 1] - 0.23, y - 0.15, x + 0.23, y + 0.15)
-        for x, net in zip((xs[0], xs[-1]), device.nets[:2] if sign > 0 else device.nets[1::-1]):
+        inner, outer = (xs[0], xs[-1]) if sign > 0 else (xs[-1], xs[0])
+        ends = {"XRF": ("vfold", "vss"), "XRP": ("replica", "vdd")}[name]
+        if set(ends) != set(device.nets[:2]):
+            raise ValueError(f"{name} is not between {ends}")
+        for x, net in zip((inner, outer), ends):
             block.via(x, top + 0.28, "Metal1", "Metal2")
             block.strap(net, top + 0.28, x, x, name, fixed=True)
-        rows[name] = xs
+        rows[name] = inner, outer
 
 
 def wiring(block, rows):
-    """Metal3 trunks between the rows, hand-placed and mirrored about x = 0."""
-    for sign, side in ((-1, "p"), (1, "n")):
-        block.trunk(f"top{side}", sign * 8.0, ["sources", "cascodes"])
-        block.trunk(f"out{side}", sign * 3.0, ["cascodes", "ncascodes", "channel", f"XCC{side.upper()}"])
-        block.trunk("cmfb", sign * 6.5, [f"XCC{side.upper()}", "channel"])
-        block.trunk(f"share{side}", sign * 16.0, [f"XCS{side.upper()}", "channel"])
-        block.trunk(f"sense{side}", sign * 13.5, [f"XCS{side.upper()}", "channel"])
-        block.trunk("vss", sign * (rows["cmfb_n"].width / 2 - TAP_WIDTH / 2), ["cmfb_n", "sinks"])
-        block.trunk("vdd", sign * (rows["boostp"].width + rows["cascodes"].width / 2 + SIDE_GAP - TAP_WIDTH / 2), [f"boost{side}", "cmfb_p"])
-        block.trunk(f"fold{side}", sign * 2.0, ["pair_upper", "pair_lower", "ncascodes", "sinks"])
-        block.trunk(f"fold{side}", sign * 14.4, [f"boost{side}", "sinks"])
-        block.trunk(f"gate{side}", sign * 16.0, [f"boost{side}", f"mirror{side}", "ncascodes"])
-        block.trunk(f"mir{side}", sign * 17.0, [f"boost{side}", f"mirror{side}"])
-        block.trunk(f"boost{side}", sign * 18.2, ["sources", f"boost{side}"])
-        block.trunk("vfold", sign * 19.4, ["sources", f"boost{side}"])
-        block.trunk("vdd", sign * (rows["sources"].width / 2 - TAP_WIDTH / 2), ["sources", f"boost{side}"])
-        block.trunk("vdd", sign * (rows["cascodes"].width / 2 - TAP_WIDTH / 2), ["sources", "cascodes"])
-        block.trunk("vss", sign * (rows["sinks"].width / 2 - TAP_WIDTH / 2), ["sinks", "ncascodes", f"mirror{side}"])
-    block.trunk("tail", 0, ["sources", "pair_upper", "pair_lower"])
-    block.trunk("ibias", -1.2, ["sources"])
-    block.trunk("vcasp", -0.6, ["cascodes", "sinks"])
-    block.trunk("vsink", 1.2, ["sources", "sinks", "channel"])
-    block.trunk("cmfb", 0, ["sinks", "channel"])
+    """Metal3 trunks between the rows, hand-placed and mirrored about x = 0, and a few Metal4 bridges."""
+    trunk = block.trunk
+    for sign, side in ((-1, "a"), (1, "b")):
+        other = "p" if side == "a" else "n"
+        end = "left" if sign < 0 else "right"
+
+        # top sources, chopper and PMOS cascodes
+        trunk(f"top{side}", sign * 3.0, ["sources", "topchop"])
+        trunk(f"sourcet{other}", sign * 1.0, ["topchop", "cascodes"])
+        trunk("vdd", sign * 4.6, ["sources", f"topchop:{end}"])
+        trunk("vdd", sign * (rows["cascodes"].width / 2 - TAP_WIDTH / 2), ["sources", "cascodes"])
+        trunk("vdd", sign * 25.2, ["sources", f"boost{side}", f"cmfb_p:{end}"] + (["bchop_p:left", "bchop_p:right"] if sign < 0 else []))
+
+        # boosters
+        trunk(f"fold{side}", sign * 20.5, [f"boost{side}", "sinks_lower"])
+        trunk("vfold", sign * 19.0, ["sources", f"boost{side}"])
+        trunk(f"mir{side}", sign * 18.0, [f"boost{side}", f"mirror{side}"])
+        trunk(f"boost{side}", sign * 17.0, ["sources", f"boost{side}"])
+        trunk(f"drive{side}", sign * 16.0, [f"boost{side}", f"mirror{side}", "booster_channel"])
+        trunk("vss", sign * (1.9 + block.devices["XCLP"].w), [f"mirror{side}", "sinks_upper", "sinks_lower", f"XCL{other.upper()}"])
+
+        # outputs, from the PMOS cascodes to the NMOS cascodes, the CMFB and the loads
+        trunk(f"out{other}", sign * 5.0, ["cascodes", f"XCL{other.upper()}", "ncascodes", "cmfb_channel", f"XCC{other.upper()}"])
+
+        # input pair, its chopper, the fold nodes and the sinks
+        trunk(f"gate{side}", sign * 3.5, ["pair_upper", "pair_lower", "inchop"])
+        trunk(f"fold{side}", sign * 2.0, ["pair_upper", "pair_lower", "sinks_upper", "sinks_lower"])
+        trunk("vss", sign * 5.9, ["inchop", "ncascodes", "sinks_upper", f"cmfb_n:{end}"])
+
+        # CMFB
+        trunk("cmfb", sign * 8.0, [f"XCC{other.upper()}", "cmfb_channel"])
+        trunk(f"share{other}", sign * 16.0, [f"XCS{other.upper()}", "cmfb_channel"])
+        trunk(f"sense{other}", sign * 13.5, [f"XCS{other.upper()}", "cmfb_channel"])
+
+    # fold chopper, right of the NMOS cascodes
+    trunk("sourcep", 6.5, ["ncascodes"])
+    trunk("sourcep", 11.9, ["foldchop"])
+    block.bridge("sourcep", -57.5, 6.5, 11.9)
+    trunk("sourcen", 7.2, ["ncascodes", "foldchop"])
+    trunk("folda", 9.3, ["foldchop", "sinks_upper"])
+    trunk("foldb", 10.3, ["foldchop", "sinks_upper"])
+    trunk("vss", 8.3, ["foldchop:left", "sinks_upper"])
+    trunk("vss", 17.3, ["foldchop:right", "sinks_lower"])
+    trunk("chop1", 12.8, ["foldchop", "inchop"])
+    trunk("chop2", 13.5, ["foldchop", "inchop"])
+
+    # booster chopper, left of the NMOS cascodes
+    trunk("gatep", -7.3, ["booster_channel", "ncascodes"])
+    trunk("gaten", -6.6, ["booster_channel", "ncascodes"])
+    trunk("chop1", -10.6, ["bchop_n", "inchop"])
+    trunk("chop2", -9.5, ["bchop_n", "inchop"])
+    trunk("chop1b", -8.0, ["topchop", "bchop_p"])
+    trunk("chop2b", -8.6, ["topchop", "bchop_p"])
+    trunk("vss", -5.9, ["bchop_n:left", "bchop_n:right"])
+
+    # bias lines
+    trunk("tail", 0.0, ["sources", "pair_upper", "pair_lower"])
+    trunk("ibias", 0.6, ["sources"])
+    trunk("vcasp", -11.7, ["cascodes", "sinks_upper"])
+    trunk("vsink", -13.0, ["sources", "sinks_upper", "sinks_lower", "cmfb_channel"])
+    trunk("cmfb", 0.0, ["sinks_upper", "sinks_lower", "cmfb_channel"])
 
     # resistors, bridged on Metal4
-    inner, outer = rows["XRF"][0], rows["XRF"][-1]
-    block.trunk("vfold", inner, ["XRF"])
-    block.bridge("vfold", -6.5, 19.4, inner)
-    block.trunk("vss", outer, ["XRF"])
-    block.bridge("vss", -48.0, rows["sinks"].width / 2 - TAP_WIDTH / 2, outer)
-    outer, inner = rows["XRP"][0], rows["XRP"][-1]
-    block.trunk("vdd", inner, ["XRP"])
-    block.bridge("vdd", -12.0, -(rows["sources"].width / 2 - TAP_WIDTH / 2), inner)
-    block.trunk("replica", outer, ["XRP"])
-    block.trunk("replica", 1.8, ["cascodes"])
-    block.bridge("replica", -21.8, outer, 1.8)
-    block.trunk("inp", -4.0, ["pair_upper", "pair_lower"])
-    block.trunk("inn", 4.0, ["pair_upper", "pair_lower"])
+    inner, outer = rows["XRF"]
+    trunk("vfold", inner, ["XRF"])
+    block.bridge("vfold", -15.0, 19.0, inner)
+    trunk("vss", outer, ["XRF"])
+    block.bridge("vss", -30.0, 1.9 + block.devices["XCLP"].w, outer)
+    inner, outer = rows["XRP"]
+    trunk("replica", inner, ["XRP"])
+    trunk("replica", 1.6, ["cascodes"])
+    block.bridge("replica", -21.5, inner, 1.6)
+    trunk("vdd", outer, ["XRP"])
+    block.bridge("vdd", -12.0, -25.2, outer)
 
 
 if __name__ == "__main__":
