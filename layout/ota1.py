@@ -481,7 +481,8 @@ def current_sources(block):
 def top_chopper(block):
     """PMOS chopper between the top sources and the PMOS cascodes, one island, chop1b and chop2b fingers alternating."""
     fingers = ["XCT1", "XCT3", "XCT2", "XCT4"] * 2
-    return Row(block, "topchop", [Island(fingers, "sourcetp")], "vdd", sides={"chop2b": "top"}, body_slot=False)
+    return Row(block, "topchop", [Island(fingers, "sourcetp")], "vdd", sides={"chop2b": "top"}, body_slot=False,
+               slots=["topa", "sourcetn", "sourcetp", "topb"])
 
 
 def pmos_cascodes(block):
@@ -489,7 +490,7 @@ def pmos_cascodes(block):
     islands = [Island(repeat("XMPCP", 3), "sourcetp"), Island(repeat("XMPCN", 3), "sourcetn"), Island(repeat("XMPCP", 3), "sourcetp"),
                Island(repeat("XMPR", 3), "vcasp"),
                Island(repeat("XMPCN", 3), "outn"), Island(repeat("XMPCP", 3), "outp"), Island(repeat("XMPCN", 3), "outn")]
-    return Row(block, "cascodes", islands, "vdd", slots=["vdd", "sourcetp", "sourcetn", "outp", "outn", "vcasp", "replica"])
+    return Row(block, "cascodes", islands, "vdd", slots=["sourcetp", "vdd", "sourcetn", "vcasp", "outp", "replica", "outn"])
 
 
 def boosters(block):
@@ -509,27 +510,28 @@ def input_pair(block):
     upper = [b if name == a else a for name in lower]
     sides = {"gateb": "top"}
     return {
-        "pair_upper": Row(block, "pair_upper", [Island(upper, "foldb")], "tail", sides=sides),
-        "pair_lower": Row(block, "pair_lower", [Island(lower, "folda")], "tail", sides=sides),
+        "pair_upper": Row(block, "pair_upper", [Island(upper, "foldb")], "tail", sides=sides, slots=["folda", "tail", "foldb"]),
+        "pair_lower": Row(block, "pair_lower", [Island(lower, "folda")], "tail", sides=sides, slots=["folda", "tail", "foldb"]),
     }
 
 
 def input_chopper(block):
     """NMOS input chopper under the pair, chop1 and chop2 fingers alternating."""
     fingers = ["XCI1", "XCI3", "XCI2", "XCI4"] * 2
-    return Row(block, "inchop", [Island(fingers, "gatea")], "vss", sides={"chop2": "top"})
+    return Row(block, "inchop", [Island(fingers, "gatea")], "vss", sides={"chop2": "top"}, slots=["gatea", "inp", "vss", "inn", "gateb"])
 
 
 def nmos_cascodes(block):
     """NMOS cascodes, one finger an island, P N N P."""
     islands = [Island(["XMNCP"], "sourcep"), Island(["XMNCN"], "sourcen"), Island(["XMNCN"], "outn"), Island(["XMNCP"], "outp")]
-    return Row(block, "ncascodes", islands, "vss", sides={"gaten": "top"})
+    return Row(block, "ncascodes", islands, "vss", sides={"gaten": "top"}, slots=["outp", "sourcep", "vss", "sourcen", "outn"])
 
 
 def fold_chopper(block):
     """NMOS chopper between the fold nodes and the NMOS cascode sources."""
     fingers = ["XCF1", "XCF3", "XCF2", "XCF4"] * 2
-    return Row(block, "foldchop", [Island(fingers, "sourcen")], "vss", sides={"chop2": "top"}, body_slot=False)
+    return Row(block, "foldchop", [Island(fingers, "sourcen")], "vss", sides={"chop2": "top"}, body_slot=False,
+               slots=["folda", "sourcen", "sourcep", "foldb"])
 
 
 def booster_chopper(block):
@@ -548,7 +550,7 @@ def sinks(block):
     a, b = "XMKA", "XMKB"
     upper = [a, a, b, b, b, b, a, a]
     lower = [b if name == a else a for name in upper]
-    slots = ["vss", "folda", "foldb", "vsink", "vcasp"]
+    slots = ["folda", "vss", "foldb", "vsink", "vcasp"]
     return {
         "sinks_upper": Row(block, "sinks_upper", [Island(["XMB3"] + upper + ["XMR"], "vcasp")], "vss", sides={"cmfb": "top"}, slots=slots),
         "sinks_lower": Row(block, "sinks_lower", [Island(lower, "vss"), Island(["XMFA", "XMFB", "XMFB", "XMFA"], "folda")], "vss",
@@ -592,13 +594,13 @@ def floorplan(rows):
     rows["mirrora"].place(-side, lower.y)
     rows["mirrorb"].place(side, lower.y)
     y = rows["inchop"].place_under(0, y) - GAP
-    ncascodes, foldchop = rows["ncascodes"], rows["foldchop"]
+    ncascodes = rows["ncascodes"]
     bottom = ncascodes.place_under(0, y)
-    foldchop.place(ncascodes.width / 2 + SIDE_GAP + foldchop.width / 2, ncascodes.y)
     switches_n, switches_p = rows["bchop_n"], rows["bchop_p"]
     switches_n.place(-(ncascodes.width / 2 + SIDE_GAP + switches_n.width / 2), ncascodes.y + ncascodes.height - switches_n.height)
     switches_p.place(switches_n.x0 + switches_n.width / 2, switches_n.y - BOOST_CHANNEL - switches_p.w)
-    y = min(bottom, foldchop.y - foldchop.below, switches_p.y - switches_p.below) - GAP
+    y = min(bottom, switches_p.y - switches_p.below) - GAP
+    y = rows["foldchop"].place_under(0, y) - GAP
     y = rows["sinks_upper"].place_under(0, y) - GAP
     y = rows["sinks_lower"].place_under(0, y) - GAP
     switches_n, switches_p = rows["cmfb_n"], rows["cmfb_p"]
@@ -713,7 +715,7 @@ def wiring(block, rows):
         trunk("vdd", sign * 25.2, ["sources", f"boost{side}", f"cmfb_p:{end}"] + (["bchop_p:left", "bchop_p:right"] if sign < 0 else []))
 
         # boosters
-        trunk(f"fold{side}", sign * 20.5, [f"boost{side}", "sinks_lower"])
+        trunk(f"fold{side}", sign * 20.5, [f"boost{side}", "pair_upper"])
         trunk("vfold", sign * 19.0, ["sources", f"boost{side}"])
         trunk(f"mir{side}", sign * 18.0, [f"boost{side}", f"mirror{side}"])
         trunk(f"boost{side}", sign * 17.0, ["sources", f"boost{side}"])
@@ -725,25 +727,19 @@ def wiring(block, rows):
 
         # input pair, its chopper, the fold nodes and the sinks
         trunk(f"gate{side}", sign * 3.5, ["pair_upper", "pair_lower", "inchop"])
-        trunk(f"fold{side}", sign * 2.0, ["pair_upper", "pair_lower", "sinks_upper", "sinks_lower"])
-        trunk("vss", sign * 5.9, ["inchop", "ncascodes", "sinks_upper", f"cmfb_n:{end}"])
+        trunk(f"fold{side}", sign * 2.0, ["pair_upper", "pair_lower", "foldchop", "sinks_upper", "sinks_lower"])
+        trunk("vss", sign * 5.9, ["inchop", "ncascodes", f"foldchop:{end}", "sinks_upper", f"cmfb_n:{end}"])
 
         # CMFB
         trunk("cmfb", sign * 8.0, [f"XCC{other.upper()}", "cmfb_channel"])
         trunk(f"share{other}", sign * 16.0, [f"XCS{other.upper()}", "cmfb_channel"])
         trunk(f"sense{other}", sign * 13.5, [f"XCS{other.upper()}", "cmfb_channel"])
 
-    # fold chopper, right of the NMOS cascodes
-    trunk("sourcep", 6.5, ["ncascodes"])
-    trunk("sourcep", 11.9, ["foldchop"])
-    block.bridge("sourcep", -57.5, 6.5, 11.9)
-    trunk("sourcen", 7.2, ["ncascodes", "foldchop"])
-    trunk("folda", 9.3, ["foldchop", "sinks_upper"])
-    trunk("foldb", 10.3, ["foldchop", "sinks_upper"])
-    trunk("vss", 8.3, ["foldchop:left", "sinks_upper"])
-    trunk("vss", 17.3, ["foldchop:right", "sinks_lower"])
-    trunk("chop1", 12.8, ["foldchop", "inchop"])
-    trunk("chop2", 13.5, ["foldchop", "inchop"])
+    # fold chopper, under the NMOS cascodes
+    trunk("sourcep", 1.0, ["ncascodes", "foldchop"])
+    trunk("sourcen", -1.0, ["ncascodes", "foldchop"])
+    trunk("chop1", 3.0, ["inchop", "foldchop"])
+    trunk("chop2", -2.9, ["inchop", "foldchop"])
 
     # booster chopper, left of the NMOS cascodes
     trunk("gatep", -7.3, ["booster_channel", "ncascodes"])
