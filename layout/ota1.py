@@ -327,13 +327,12 @@ class Row:
             count = len(island.devices)
             block.pcell(self.kind, {"w": f"{round(island.w * count, 4):g}u", "l": f"{self.l:g}u", "ng": str(count)}, x, y)
             nets = self.chain(island)
-            if island.devices == [None]:
+            dummy = island.devices == [None]
+            if dummy:
+                # tie both stripes of a dummy to its tap on Metal1
                 tap = x - TAP_GAP - TAP_WIDTH / 2 if x < x_centre else x + self.pitch + SD + TAP_GAP + TAP_WIDTH / 2
                 block.box("Metal1", min(tap, x), y + self.w / 2 - 0.08, max(tap, x + self.pitch + SD), y + self.w / 2 + 0.08)
-                continue_stripes = self.body_slot
-            else:
-                continue_stripes = True
-            if continue_stripes:
+            if not dummy or self.body_slot:
                 self.stripes += [Stripe(x + SD / 2 + n * self.pitch, net, island.w) for n, net in enumerate(nets)]
             for n, name in enumerate(island.devices):
                 centre = x + SD + POLY_GAP + self.l / 2 + n * self.pitch

@@ -15,8 +15,8 @@ LAYERS = {
     "Metal2": ((10, 0), 0xAB47BC, False),
     "Metal3": ((30, 0), 0xFFA726, False),
     "Metal4": ((50, 0), 0x26C6DA, False),
-    "MIM": ((36, 0), 0x8D6E63, True),
-    "TopMetal1": ((126, 0), 0x9E9E9E, True),
+    "MIM": ((36, 0), 0x5D4037, True),
+    "TopMetal1": ((126, 0), 0x616161, True),
 }
 
 
