@@ -57,10 +57,12 @@ quantization noise.
 
 ## Results
 
-All transistor figures below come from the schematic (SPICE netlists, no layout drawn or
-extracted yet) in `signoff run signoff/vindsm.toml`, run by `.ci/run` on a clean clone with an empty
-HOME on 2026-12-23, commit cc0589a. That run ended SIGNOFF OPEN: every transistor row is met, and
-what is open stands in `signoff/pending`. Each figure is the worst over the corners and inputs that
+OTA1 is now drawn (`layout/ota1.py`) and chopper-stabilised, and every modulator bench simulates
+its extracted layout; `doc/notes/ota1-layout.md` gives its sign-off and the OTA1 rows measured on
+it. The table below is older than both changes. All transistor figures in it come from the
+schematic (SPICE netlists, no layout drawn or extracted yet) in `signoff run signoff/vindsm.toml`,
+run by `.ci/run` on a clean clone with an empty HOME on 2026-12-23, commit cc0589a. That run
+ended SIGNOFF OPEN: every transistor row is met, and what is open stands in `signoff/pending`. Each figure is the worst over the corners and inputs that
 the row runs; the corner column names where it fell. The clean-clone runs of commits 3433cff (before)
 and 299b7dd (after, also SIGNOFF OPEN) gave the same figures.
 
@@ -110,7 +112,7 @@ The project's own rows, from the same run:
 OTA1, and x1 is back under 0.3 V within about 3 ns; 1 ns before each phase edge |x1| stays within
 0.17 V (schematic, x1 waveform of the `mod_dc` run at tt and vin = -0.21 V in the CI run of commit
 299b7dd). Only SIGNOFF PASS is signed off; with the
-model, the logic flow and the layout still to come, the run ends SIGNOFF OPEN at best.
+model and the logic flow still to come, the run ends SIGNOFF OPEN at best.
 
 ## Quick start
 
@@ -118,8 +120,11 @@ You need the tools listed below on the machine. Then, in a fresh clone:
 
 ```
 make sim     # whole modulator at tt, DC input 0.18 V: mean code, both swings and power
-make test    # what CI runs: unit tests, then the whole sign-off
+make layout  # OTA1's GDS from the kit's PCells, in build/layout/ota1.gds
+make test    # what CI runs: unit tests, then the sign-off of OTA1 and of the modulator
 ```
+
+`make picture` redraws `doc/ota1_layout.png` from the GDS.
 
 `make sim VIN=-0.21` picks another DC input. `make tables` regenerates the gm/ID and on-resistance
 tables in `sizing/tables/`.
@@ -133,6 +138,8 @@ tables in `sizing/tables/`.
 | Verilator | Compiles `rtl/dwa.sv` for d_cosim |
 | IHP SG13G2 PDK in `$PDK_ROOT` | Device models |
 | Python 3 with numpy and pytest | Post scripts and their tests, installed by `make venv` into `.venv` |
+| Python with the `klayout` module (`$PYTHON_EXE`) | Runs `layout/ota1.py` and `layout/picture.py` with the kit's PCells |
+| KLayout, Magic and netgen | DRC, extraction and LVS inside `signoff` |
 
 The specification names numba for the behavioural model. The model is not built yet, so nothing
 imports numba today.
@@ -161,6 +168,12 @@ that the sign-off's faults check applies to a copy of the project; each must tur
 a failing one. `bias_without_startup.patch` removes the bias start-up pull-down, and `bias_startup`
 then finds no start-up at ss_cold (schematic: in the faults check of the CI run of commit 299b7dd the
 patched core settled at 0.22 nA after a 1 us supply ramp and 0.33 nA after a 100 us ramp).
+`resistor_link_swapped.patch` links the rppd segments of OTA1's resistors at the wrong heads, and
+LVS of `signoff/ota1.toml` must fail.
+
+`signoff/ota1.toml` signs off the drawn OTA1 as a block of kind analog: DRC, LVS, extraction and the
+locked DC-gain row of `signoff/ota1.limits.toml` on the extracted netlist at every corner. `make
+test` runs it before the modulator's configuration, and fails if either fails.
 
 Junction areas and perimeters of every MOS are left at zero in the netlists, so the kit's
 sg13_lv subcircuits compute as, ad, ps and pd from w and ng. For w = 10 um, ng = 4 (the comparator's
@@ -187,6 +200,7 @@ costs 3.4 to 3.5 CPU s at tt in the later run and 4.6 to 4.8 s in the earlier on
 | `rtl/` | DWA logic and its d_cosim wrapper |
 | `benches/` | Testbench decks and the modulator post script |
 | `sizing/` | gm/ID and transmission-gate sweeps, their generator and tables |
-| `signoff/` | Sign-off configuration, locked limits, pending list |
+| `layout/` | OTA1 layout script and the picture generator |
+| `signoff/` | Sign-off configurations, locked limits, pending list |
 | `tests/` | Tests of the post script; planted-fault patches in `tests/cases/` |
 | `doc/` | Design review table and design notes |

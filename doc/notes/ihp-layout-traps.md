@@ -1,6 +1,6 @@
 # IHP SG13G2: traps met while drawing OTA1
 
-Each of these stopped DRC or LVS of `layout/ota1.py` once; the script now avoids them.
+Each of these stopped `layout/ota1.py`, its DRC or its LVS once; the script now avoids them.
 
 | Trap | What the kit does | What the script does |
 |---|---|---|
