@@ -45,12 +45,16 @@ XCW6 p2b 0 cparasitic c=50f
 XCW7 p2d 0 cparasitic c=50f
 XCW8 p2db 0 cparasitic c=50f
 
-* DAC codes +0.2 V and -0.2 V in turn: elements 0 and 1 high on even clocks, element 2 on odd ones,
-* so that over two clocks each element gives exactly zero and only the offset moves x1
-Veven evensrc 0 PULSE(0 {vdd} 193.5n 0.5n 0.5n 91n {2 * period})
-Vevenb evenbsrc 0 PULSE({vdd} 0 193.5n 0.5n 0.5n 91n {2 * period})
-Vodd oddsrc 0 PULSE(0 {vdd} {193.5n + period} 0.5n 0.5n 91n {2 * period})
-Voddb oddbsrc 0 PULSE({vdd} 0 {193.5n + period} 0.5n 0.5n 91n {2 * period})
+* DAC codes +0.2 V for two clocks, then -0.2 V for two: elements 0 and 1 high in clocks 0 and 1 of
+* every four, element 2 in clocks 2 and 3. Over four clocks each element gives exactly zero and the
+* code is uncorrelated with the chopper state, so only the offset moves x1.
+* The drive comes 3 ns into phase 2, the decision path of the typical corner, and opens with p2d.
+Vwindow window 0 PULSE(0 {vdd} 198.3n 0.5n 0.5n 90.6n {period})
+Vpair pair 0 PULSE(0 1 100n 0.1n 0.1n {2 * period - 0.2n} {4 * period})
+Beven evensrc 0 V = v(window) * v(pair)
+Bevenb evenbsrc 0 V = {vdd} - v(window) * v(pair)
+Bodd oddsrc 0 V = v(window) * (1 - v(pair))
+Boddb oddbsrc 0 V = {vdd} - v(window) * (1 - v(pair))
 Rhi0 evensrc hi0 100
 Rhib0 evenbsrc hib0 100
 Rlo0 oddsrc lo0 100
@@ -67,8 +71,8 @@ Rlob2 evenbsrc lob2 100
 .include design/integrator1.sp
 .include design/integrator2.sp
 
-* chopper clock, toggling on each rising edge of phase 2 as in the modulator
-Xchop p2 p2b chop1 chop1b chop2 chop2b vdd 0 chopgen
+* chopper clock, toggling as p2d falls, as in the modulator
+Xchop p2db p2d chop1 chop1b chop2 chop2b vdd 0 chopgen
 
 * integrator 1, loaded by integrator 2 and by the adder's x1 branch (200 fF a side)
 Xint1 inp inn refp refn vcm x1p x1n ibias1 p1 p1b p1d p1db p2 p2b
@@ -96,14 +100,32 @@ Bstart2 start2 0 V = min(max(v(xint2.xota.vsink) + 10 * ((v(x2p) + v(x2n)) / 2 -
 Rstart1 start1 xint1.xota.cmfb 1G
 Rstart2 start2 xint2.xota.cmfb 1G
 
-* start both integrators at zero with their inputs at refn
-.ic v(xint1.sump)={vrefn} v(xint1.sumn)={vrefn} v(xint2.sump)={vrefn} v(xint2.sumn)={vrefn}
+* close each integrator at DC through 10 GOhm from its outputs 0.3 V down, so that a mismatch
+* sample starts near zero instead of at the rail where the open-loop operating point puts it
+* (the path moves x1 by under 0.02 mV over the 16 measured clocks)
+Ebufp bufp 0 x1p 0 1
+Ebufn bufn 0 x1n 0 1
+Vshp bufp fbp 0.3
+Vshn bufn fbn 0.3
+Rdcp fbp xint1.sumn 10G
+Rdcn fbn xint1.sump 10G
+Ebuf2p buf2p 0 x2p 0 1
+Ebuf2n buf2n 0 x2n 0 1
+Vsh2p buf2p fb2p 0.3
+Vsh2n buf2n fb2n 0.3
+Rdc2p fb2p xint2.sumn 10G
+Rdc2n fb2n xint2.sump 10G
+.nodeset v(x1p)={vicm} v(x1n)={vicm} v(x2p)={vicm} v(x2n)={vicm}
++ v(xint1.sump)={vrefn} v(xint1.sumn)={vrefn} v(xint2.sump)={vrefn} v(xint2.sumn)={vrefn}
 
 * start the bias cell in its live state
 .nodeset v(xbias.vn)=0.35 v(xbias.vp)={vdd - 0.55} v(xbias.x)=0.02
 
 * shunt every node with 1 TOhm, because without it the transient stops on 'timestep too small'
 .option rshunt=1e12
+
+* start the chopper divider in one state, because its latches give the operating point two solutions
+.nodeset v(xchop.slave)=0 v(xchop.slaveb)={vdd} v(xchop.state)=0 v(xchop.master)={vdd} v(xchop.masterb)=0
 
 .control
 save v(x1p) v(x1n)

@@ -79,8 +79,8 @@ Rlob2 lobsrc lob2 100
 .include design/integrator1.sp
 .include design/integrator2.sp
 
-* chopper clock, toggling on each rising edge of phase 2 as in the modulator
-Xchop p2 p2b chop1 chop1b chop2 chop2b vdd 0 chopgen
+* chopper clock, toggling as p2d falls, as in the modulator
+Xchop p2db p2d chop1 chop1b chop2 chop2b vdd 0 chopgen
 
 * integrator 1, loaded by integrator 2 and by the adder's x1 branch (200 fF a side)
 Xint1 inp inn refp refn vcm x1p x1n ibias1 p1 p1b p1d p1db p2 p2b
@@ -116,6 +116,9 @@ Rstart2 start2 xint2.xota.cmfb 1G
 
 * shunt every node with 1 TOhm, because without it the transient stops on 'timestep too small'
 .option rshunt=1e12
+
+* start the chopper divider in one state, because its latches give the operating point two solutions
+.nodeset v(xchop.slave)=0 v(xchop.slaveb)={vdd} v(xchop.state)=0 v(xchop.master)={vdd} v(xchop.masterb)=0
 
 .control
 save v(x1p) v(x1n) v(hib0) v(vdd)

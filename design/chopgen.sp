@@ -1,25 +1,25 @@
 * Chopper clock divider for OTA1
-.subckt chopgen p2 p2b chop1 chop1b chop2 chop2b vdd vss
+.subckt chopgen clock clockb chop1 chop1b chop2 chop2b vdd vss
 
-* master latch, open while phase 2 is low
-XMM1N master p2b state vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMM1P master p2 state vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* master latch, open while the clock is low
+XMM1N master clockb state vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMM1P master clock state vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMM2N masterb master vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMM2P masterb master vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMM3N masterk masterb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 XMM3P masterk masterb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-XMM4N master p2 masterk vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMM4P master p2b masterk vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMM4N master clock masterk vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMM4P master clockb masterk vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* slave latch, open while phase 2 is high, so the state toggles on its rising edge
-XMS1N slave p2 masterb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1P slave p2b masterb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* slave latch, open while the clock is high, so the state toggles on its rising edge
+XMS1N slave clock masterb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMS1P slave clockb masterb vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMS2N slaveb slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMS2P slaveb slave vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMS3N slavek slaveb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1
 XMS3P slavek slaveb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-XMS4N slave p2b slavek vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMS4P slave p2 slavek vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMS4N slave clockb slavek vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMS4P slave clock slavek vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * feed the state back to the master
 XMF1N state slaveb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -3,8 +3,11 @@
 
 * Chopping at fs/2 moves the flicker noise and offset of the pair, the sinks, the top sources and
 * the boosters to fs/2, out of band. The first cut without it had 1.1e-9 V2 of flicker in band and
-* 1.6 mV of offset sigma. The chopper toggles on the rising edge of phase 2, after x1 has been
-* sampled, and holds through phase 2 and phase 1, so every sample of x1 sees one chopper state.
+* 1.6 mV of offset sigma. The chopper toggles as p2d falls, in the gap after phase 2 where no
+* sample of x1 is taken, and holds through phase 1 and phase 2, so every sample of x1 sees one
+* chopper state. Each toggle swaps the pair's gate charge between the summing nodes, so it must
+* come while they are quiet: at p1d falling the x1 sampling switches had just kicked x1, and the
+* integrator gained 1% of x1 at every toggle.
 * Correlated double sampling was not used because it folds the white noise a second time, and the
 * white floor is most of this OTA's budget.
 

@@ -4,7 +4,7 @@
 * clocks and bias
 xclock phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db p2late clkc vdd vss clockgen
 xbias ibias1 ibias2 vdd vss bias
-xchop p2 p2b chop1 chop1b chop2 chop2b vdd vss chopgen
+xchop p2db p2d chop1 chop1b chop2 chop2b vdd vss chopgen
 
 * loop filter
 xint1 inp inn refp refn vcm x1p x1n ibias1 p1 p1b p1d p1db p2 p2b
