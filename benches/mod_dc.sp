@@ -39,6 +39,10 @@ xdut inp inn refp refn phi1 phi2 rst_n code1 code0 vdd 0 vindsm
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 
+* shunt every node with 1 TOhm: with the extracted OTA1 the run at tt and -0.21 V stopped on
+* 'timestep too small' after 100 clocks without it (doc/notes/modulator-timestep-extracted.md)
+.option rshunt=1e12
+
 .control
 save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
 * XSPICE devices drop trtol to 1, which costs 60% more timepoints; set it back to the default
