@@ -13,7 +13,7 @@ VIN ?= 0.18
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim layout picture tables venv pytest sim signoff test pending clean
+.PHONY: all cosim layout picture tables venv pytest sim crossings signoff test pending clean
 
 all: cosim
 
@@ -53,6 +53,10 @@ pytest: venv
 # whole modulator at tt at one DC input
 sim: cosim venv
 	signoff sim $(CONFIG) mod_dc --corner tt --at vin=$(VIN)
+
+# shortest bench of each block at the crossings, outside CI (doc/notes/crossings.md)
+crossings: cosim venv layout
+	$(PYTHON) benches/crossings.py
 
 # the drawn OTA1 first, then the modulator; both run, and either failing fails the target
 signoff: cosim venv layout
