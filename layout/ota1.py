@@ -419,9 +419,10 @@ class Row:
         if self.body_slot:
             low, high = spans.get(self.body, (self.taps[0], self.taps[-1]))
             spans[self.body] = (min(low, self.taps[0]), max(high, self.taps[-1]))
-        order = [net for net in self.slots if net in spans] + [net for net in spans if net not in self.slots]
-        self.slot_y = {net: self.y + SLOT_START + n * SLOT_PITCH for n, net in enumerate(order)}
-        for net in order:
+        # a gap ("") in slots leaves a height empty between two straps
+        order = [net for net in self.slots if net in spans or net == ""] + [net for net in spans if net not in self.slots]
+        self.slot_y = {net: self.y + SLOT_START + n * SLOT_PITCH for n, net in enumerate(order) if net}
+        for net in self.slot_y:
             block.strap(net, self.slot_y[net], *spans[net], self.name)
         for stripe in self.stripes:
             y = self.slot_y[stripe.net]
@@ -508,9 +509,10 @@ def input_pair(block):
     lower = [a, b, b, a, a, b, b, a, a, b]
     upper = [b if name == a else a for name in lower]
     sides = {"gateb": "top"}
+    slots = ["folda", "", "tail", "", "foldb"]
     return {
-        "pair_upper": Row(block, "pair_upper", [Island(upper, "foldb")], "tail", sides=sides, slots=["folda", "tail", "foldb"]),
-        "pair_lower": Row(block, "pair_lower", [Island(lower, "folda")], "tail", sides=sides, slots=["folda", "tail", "foldb"]),
+        "pair_upper": Row(block, "pair_upper", [Island(upper, "foldb")], "tail", sides=sides, slots=slots),
+        "pair_lower": Row(block, "pair_lower", [Island(lower, "folda")], "tail", sides=sides, slots=slots),
     }
 
 
