@@ -17,10 +17,18 @@ the 9 fF between the fold nodes and tail, and 95.4 ns without the booster nets' 
 the fold nodes are therefore worth several ns.
 
 The fix was in the layout. The fold straps are now separated by a tail or vss strap in every row,
-and the fold chopper lies right under the NMOS cascodes, on the fold trunks. The fold nodes now
-carry 36.5 fF and 30.5 fF with 0.9 fF between them, and ss_cold settles in 65.3 ns (commit
-e41f39e), 4.7 ns inside the limit. The design keeps less margin here than the schematic suggests,
-so a change of the fold-node devices or of the booster should be checked on the extracted layout.
+with an empty height between them and tail in the pair rows, and the fold chopper lies right under
+the NMOS cascodes, on the fold trunks. The fold nodes now carry 34.0 fF and 28.1 fF with 0.95 fF
+between them. ota1_settling at ss_cold is 65.3 ns on the layout of commit e41f39e with the bench of
+that time, and 68.5 ns at commit 48d116e with the bench of main commit 7e88eb6 (chopper toggling
+as p2d falls), where the schematic gives 64.3 ns.
+
+The row is met, with 1.5 ns left. A deleted-capacitor run on the 48d116e bench found the same step:
+63.8 ns with no wiring at all, 62.9 ns without the fold-node wiring and 64.4 ns without only the
+fold-to-tail part. The rest of the fold-to-tail coupling comes from the pair's own drain stripes
+beside its tail stripes over the tail well, which no strap order removes. More margin has to come
+from the circuit (the fold-node devices or the booster), and any change there should be checked
+on the extracted layout.
 
 *Source of the figures: `signoff sim signoff/vindsm.toml ota1_settle --corner ss_cold`, with and
 without `--schematic`, at the commits named; the estimated-load schematic run used the netlist of

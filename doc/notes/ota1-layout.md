@@ -52,48 +52,49 @@ that are not neighbours, because the fold-node wiring decides the settling time 
 
 ## Sign-off results
 
-These figures come from `signoff run signoff/ota1.toml` on a clean tree at commit 56e181e, on the
-shared 8-core machine. The run ended SIGNOFF PASS and took 1 min 41 s.
+These figures come from `signoff run signoff/ota1.toml` on a clean tree at commit 8ecfc98, on the
+shared 8-core machine. The run ended SIGNOFF PASS and took 1 min 16 s.
 
 | Check | Result | Time |
 |---|---|---|
-| drc | no violation in the kit's KLayout decks (density and antenna rules not run) | 12.6 s |
-| lvs | 73 devices and 16 ports match | 1.9 s |
-| pex | 515.3 fF of wiring capacitance, all nets with the supplies, no resistance | 1.8 s |
-| spec, ota1_dc_gain | 58.999 dB at ss_hot, at least 55 dB; 71.8 dB tt, 71.2 dB ss_cold, 74.7 dB ff_cold | 96.3 s |
-| faults | `resistor_link_swapped.patch` caught by lvs | 3.7 s |
+| drc | no violation in the kit's KLayout decks (density and antenna rules not run) | 8.4 s |
+| lvs | 73 devices and 16 ports match | 1.1 s |
+| pex | 510.5 fF of wiring capacitance, all nets with the supplies, no resistance | 1.0 s |
+| spec, ota1_dc_gain | 58.999 dB at ss_hot, at least 55 dB; 71.8 dB tt, 71.2 dB ss_cold, 74.7 dB ff_cold | 72.3 s |
+| faults | `resistor_link_swapped.patch` caught by lvs | 3.0 s |
 
 The same ss_hot gain on the schematic without wire loads is 59.31 dB (`signoff sim
-signoff/vindsm.toml ota1_gain --corner ss_hot --schematic`, same commit).
+signoff/vindsm.toml ota1_gain --corner ss_hot --schematic`, same netlist, commit 56e181e).
 
 Magic puts the following wiring capacitance on the signal nodes, from the extraction of the run
 above. The first-cut schematic estimated 7 fF for each fold node and 11 fF for each output.
 
 | Net | Extracted wiring |
 |---|---|
-| folda, foldb | 36.5 fF, 30.5 fF (0.9 fF between them) |
+| folda, foldb | 34.0 fF, 28.1 fF (0.95 fF between them, 6.6 fF and 6.9 fF to tail) |
 | sourcep, sourcen | 7.1 fF, 6.6 fF |
 | outp, outn | 35.1 fF, 32.5 fF (2.1 fF between them) |
-| gatea, gateb | 18.5 fF, 15.3 fF |
-| tail | 70.2 fF |
+| gatea, gateb | 18.5 fF, 15.4 fF |
+| tail | 65.3 fF |
 | cmfb | 39.4 fF |
 
 ## The modulator's OTA1 rows on the extracted layout
 
 `signoff/vindsm.toml` lists OTA1 with its layout key, so every modulator bench simulates the
 extracted netlist. These single-bench runs (`signoff sim signoff/vindsm.toml BENCH --corner C`) were
-made on the layout of commit e41f39e, whose GDS is the one of 56e181e. The whole `signoff run
-signoff/vindsm.toml` was not run; CI runs it.
+made at commit 48d116e, whose GDS is the one of 8ecfc98. The schematic column is the same bench with
+`--schematic` at merge commit 5e2fcf7, whose OTA1 netlist is the same and has no wire loads. The whole `signoff run signoff/vindsm.toml`
+was not run; CI runs it.
 
-| Row | Limit | Corner | Extracted | Schematic, no wire loads |
+| Row | Limit | Corner | Extracted | Schematic |
 |---|---|---|---|---|
-| ota1_settling | <= 70 ns | ss_cold | 65.3 ns | 64.3 ns |
-| ota1_settling | <= 70 ns | ss_hot, tt, ff_cold | 47.2 ns, 50.6 ns, 39.8 ns | not run |
-| ota1_settling_hot_bcs | <= 70 ns | ss_cold at 105 C | 36.9 ns | 31.0 ns |
-| ota1_phase_margin | >= 60 deg | ff_cold, ss_hot, tt | 86.9, 90.0, 88.4 deg | not run |
-| ota1_cm_phase_margin | >= 45 deg | ff_cold, ss_hot, tt | 87.5, 87.9, 87.7 deg | not run |
-| ota1_noise | <= 1.2e-10 V2 | ss_hot, tt | 8.02e-11, 6.60e-11 V2 | not run |
+| ota1_settling | <= 70 ns | ss_cold | 68.5 ns | 64.3 ns |
+| ota1_settling | <= 70 ns | ss_hot, tt, ff_cold | 46.2 ns, 45.1 ns, 39.0 ns | not run |
+| ota1_settling_hot_bcs | <= 70 ns | ss_cold at 105 C | 36.0 ns | 30.9 ns |
+| ota1_phase_margin | >= 60 deg | ff_cold, ss_hot, tt | 86.9, 90.1, 88.4 deg | not run |
+| ota1_cm_phase_margin | >= 45 deg | ff_cold, ss_hot, tt | 87.6, 87.9, 87.7 deg | not run |
+| ota1_noise | <= 1.2e-10 V2 | ss_hot, tt | 7.97e-11, 6.55e-11 V2 | not run |
 
-The nominal sample of `int1_offset` at tt (`--samples 0`) gives 0.070 %FS on the extracted layout
-and 0.214 %FS on the schematic; the 30 mismatch samples and `ota1_psrr`'s samples were not run
-here.
+`mod_dc` at tt and vin = 0.18 V gave 0.096 %FS of tracking error on the extracted layout (merge
+commit 5e2fcf7, one DC input of `dc_tracking`). The mismatch rows (`int1_offset`, `ota1_psrr`) were
+not run on the layout.
