@@ -23,7 +23,8 @@ between them. ota1_settling at ss_cold is 65.3 ns on the layout of commit e41f39
 that time, and 68.5 ns at commit 48d116e with the bench of main commit 7e88eb6 (chopper toggling
 as p2d falls), where the schematic gives 64.3 ns.
 
-The row is met, with 1.5 ns left. A deleted-capacitor run on the 48d116e bench found the same step:
+The row is met, with 1.5 ns left. Deleted-capacitor runs on the layout of merge commit 5e2fcf7 (68.8 ns) with the new bench found
+the same step:
 63.8 ns with no wiring at all, 62.9 ns without the fold-node wiring and 64.4 ns without only the
 fold-to-tail part. The rest of the fold-to-tail coupling comes from the pair's own drain stripes
 beside its tail stripes over the tail well, which no strap order removes. More margin has to come
