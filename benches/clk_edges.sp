@@ -129,6 +129,8 @@ let p2late_ns = 1e9*(t_p2late_r - t_phi2_r)
 echo "p2late_ns = $&p2late_ns"
 let clkc_skew_ns = 1e9*(t_clkc_f - t_p1_f)
 echo "clkc_skew_ns = $&clkc_skew_ns"
+let clkc_lag_ns = 1e9*(t_clkc_r - t_p1d_r)
+echo "clkc_lag_ns = $&clkc_lag_ns"
 let skew_ns = 1e9*max(max(abs(t_p1b_r - t_p1_f), abs(t_p1db_r - t_p1d_f)), max(abs(t_p2b_f - t_p2_r), abs(t_p2db_f - t_p2d_r)))
 echo "pair_skew_ns = $&skew_ns"
 

@@ -1,4 +1,4 @@
-Quantizer thresholds from a staircase of u
+Quantizer thresholds and top-plate levels from a staircase of u
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -7,31 +7,25 @@ rrp refp_src refp 20
 vrn refn_src 0 {vrefn}
 rrn refn_src refn 20
 
-* Time starts at phase 2 with the comparators in reset, so the operating point is defined.
+* two-phase clock through the clock generator, starting in phase 2
+* The clock generator has its own supply, so supply_ua stays the quantizer's current.
+vclock vdd_clock 0 {vdd}
+vphi1 phi1_src 0 PULSE(0 {vdd} 97.65625n 0.5n 0.5n 92.1n 195.3125n)
+rphi1 phi1_src phi1 100
+vphi2 phi2_src 0 PULSE({vdd} 0 92.6n 0.5n 0.5n 102.2125n 195.3125n)
+rphi2 phi2_src phi2 100
+xclock phi1 phi2 p1 p1b p1d p1db p2 p2b p2d p2db p2late clkc vdd_clock 0 clockgen
 
-* phase 2 and its delayed copy
-vp2 p2_src 0 PULSE({vdd} 0 92.6n 0.5n 0.5n 102.2125n 195.3125n)
-rp2 p2_src p2 100
-vp2b p2b_src 0 PULSE(0 {vdd} 92.6n 0.5n 0.5n 102.2125n 195.3125n)
-rp2b p2b_src p2b 100
-vp2d p2d_src 0 PULSE({vdd} 0 93.6n 0.5n 0.5n 102.2125n 195.3125n)
-rp2d p2d_src p2d 100
-vp2db p2db_src 0 PULSE(0 {vdd} 93.6n 0.5n 0.5n 102.2125n 195.3125n)
-rp2db p2db_src p2db 100
-
-* phase 1 and its delayed copy
-vp1 p1_src 0 PULSE(0 {vdd} 97.65625n 0.5n 0.5n 92.1n 195.3125n)
-rp1 p1_src p1 100
-vp1b p1b_src 0 PULSE({vdd} 0 97.65625n 0.5n 0.5n 92.1n 195.3125n)
-rp1b p1b_src p1b 100
-vp1d p1d_src 0 PULSE(0 {vdd} 98.65625n 0.5n 0.5n 92.1n 195.3125n)
-rp1d p1d_src p1d 100
-vp1db p1db_src 0 PULSE({vdd} 0 98.65625n 0.5n 0.5n 92.1n 195.3125n)
-rp1db p1db_src p1db 100
-
-* comparator clock, high in phase 1 and through the first phase 2
-vclkc clkc_src 0 PULSE({vdd} 0 190.25625n 0.5n 0.5n 102.2125n 195.3125n)
-rclkc clkc_src clkc 100
+* switch loads of the integrators and DAC drivers, estimated as in clk_edges
+xload_p1 p1 0 cparasitic c=300f
+xload_p1b p1b 0 cparasitic c=300f
+xload_p1d p1d 0 cparasitic c=500f
+xload_p1db p1db 0 cparasitic c=500f
+xload_p2 p2 0 cparasitic c=300f
+xload_p2b p2b 0 cparasitic c=300f
+xload_p2d p2d 0 cparasitic c=500f
+xload_p2db p2db 0 cparasitic c=500f
+xload_p2late p2late 0 cparasitic c=50f
 
 * staircase of u in three windows around -0.4, 0 and +0.4 V
 * Each level holds for one clock and ramps in 0.5 ns early in phase 2, after the last decision.
@@ -71,15 +65,19 @@ xquant inp inn x1p x1n x2p x2n refp refn vcm t0 t1 t2 valid0 valid1 valid2
 cvcm vcm 0 0.2p
 
 * start the SR latches in a known state
-.nodeset v(xquant.xq0.latch_q)=0 v(xquant.xq0.latch_qb)={vdd}
-.nodeset v(xquant.xq1.latch_q)=0 v(xquant.xq1.latch_qb)={vdd}
-.nodeset v(xquant.xq2.latch_q)=0 v(xquant.xq2.latch_qb)={vdd}
+.ic v(xquant.xq0.latch_q)=0 v(xquant.xq0.latch_qb)={vdd}
+.ic v(xquant.xq1.latch_q)=0 v(xquant.xq1.latch_qb)={vdd}
+.ic v(xquant.xq2.latch_q)=0 v(xquant.xq2.latch_qb)={vdd}
 
 .control
 save v(t0) v(t1) v(t2) v(vdd) v(inp) v(inn) i(vrp) i(vsup)
+save v(xquant.top_p) v(xquant.top_n) v(xquant.th0p) v(xquant.th0n)
+save v(xquant.th1p) v(xquant.th1n) v(xquant.th2p) v(xquant.th2n)
 let clocks = 6 + 3 * 25 + 1
 let stop = clocks * 195.3125n
-tran 0.5n $&stop
+* The comparators fire in the first phase 2 and the top plates float in phase 1, so no operating
+* point holds every node (ss_cold found none); the run starts from zero and settles for six clocks.
+tran 0.5n $&stop uic
 meas tran supply find v(vdd) at=1n
 let half = 0.5 * supply
 let first = 6 * 195.3125n
@@ -149,6 +147,20 @@ end
 if failed gt 0
   echo "thresholds = not_found_or_not_monotonic"
 end
+
+* find the lowest top plate over the staircase, phase 1 starts included
+* The window ends before the last clock, whose u lies past the third window.
+let last = (clocks - 1) * 195.3125n
+let outside = 10 * ((time lt first) + (time gt last))
+let adder_top_min_v = min(vecmin(v(xquant.top_p) + outside), vecmin(v(xquant.top_n) + outside))
+let threshold_top_min_v = min(vecmin(v(xquant.th0p) + outside), vecmin(v(xquant.th0n) + outside))
+let threshold_top_min_v = min(threshold_top_min_v, min(vecmin(v(xquant.th1p) + outside), vecmin(v(xquant.th1n) + outside)))
+let threshold_top_min_v = min(threshold_top_min_v, min(vecmin(v(xquant.th2p) + outside), vecmin(v(xquant.th2n) + outside)))
+let top_min_v = min(adder_top_min_v, threshold_top_min_v)
+echo "adder_top_min_v = $&adder_top_min_v"
+echo "threshold_top_min_v = $&threshold_top_min_v"
+echo "top_min_v = $&top_min_v"
+
 let ladder_ua = -1e6 * ladder_current
 let supply_ua = -1e6 * supply_current
 echo "ladder_ua = $&ladder_ua"

@@ -43,9 +43,13 @@ XMP1U2 v1 u1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMN1U3 p1d v1 vss vss sg13_lv_nmos w=7u l=0.13u ng=4
 XMP1U3 p1d v1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
 
-* Drive clkc from the undelayed phase
-XMN1Z1 z1 n1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMP1Z1 z1 n1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+* Drive clkc, rising after p1d and falling with the undelayed phase
+* The comparators must reset only once p1d drives the adder's bottom plates. A reset with the
+* whole adder floating pulled its top plates to -0.4 V.
+XMN1Z1A z1 p1d zs vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMN1Z1B zs n1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMP1Z1A z1 p1d vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+XMP1Z1B z1 n1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XMN1Z2 clkc z1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 XMP1Z2 clkc z1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=3
 
@@ -138,4 +142,5 @@ XCP26 r1 vss cparasitic c=2f
 XCP27 r2 vss cparasitic c=2f
 XCP28 rl vss cparasitic c=2f
 XCP29 nls vss cparasitic c=2f
+XCP30 zs vss cparasitic c=2f
 .ends clockgen

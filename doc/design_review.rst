@@ -176,7 +176,9 @@ results table.
        same run shows the shared vcm node moving by 25 mV (0.599 to 0.625 V) as the bottom plates
        return to it.
      - Minor
-     - None yet: the threshold rows and the modulator's tracking rows include the effect and are
-       met. The fix planned is to reset the comparators only after the phase 1 bottom-plate
-       switches have closed, so the top plates never float against a moving load.
-     - Still open, listed as ``quantizer-top-plate-dip`` in ``signoff/pending``.
+     - The comparator clock rises only after p1d (a NAND of phase 1 and p1d in ``clockgen``), so
+       the kickback meets driven bottom plates. The lowest top plate over the ``quant_levels``
+       staircase is 0.0017 V at tt and 0.034 V at ss_cold (schematic, ``signoff sim`` in a work
+       folder, doc/notes/quantizer-top-plate-dip.md).
+     - ``quantizer_top_plate`` (``quant_levels.top_min_v`` at least -0.1 V at every corner), with
+       ``quant_levels`` now clocked by ``clockgen``.
