@@ -38,18 +38,22 @@ clk_edges, so the order of p1d and the comparator clock is the one each corner p
 the lowest voltage of the two adder tops and the six threshold tops over the three staircase
 windows (`top_min_v`), and the row `quantizer_top_plate` holds it above -0.1 V at every corner.
 
-| Figure (`quant_levels`) | tt | ss_cold |
-|---|---|---|
-| Lowest top plate (`top_min_v`) | 0.0017 V | 0.034 V |
-| Lower threshold | -0.4125 V | -0.3875 V |
-| Middle threshold | 0.0025 V | 0.0025 V |
-| Upper threshold | 0.4125 V | 0.3875 V |
-| Quantizer supply current | 5.51 uA | 4.09 uA |
+| Figure (`quant_levels`) | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| Lowest top plate (`top_min_v`) | 0.0017 V | 0.034 V | -0.030 V |
+| Lower threshold | -0.4125 V | -0.3875 V | -0.4125 V |
+| Middle threshold | 0.0025 V | 0.0025 V | 0.0025 V |
+| Upper threshold | 0.4125 V | 0.3875 V | 0.4125 V |
+| Quantizer supply current | 5.51 uA | 4.09 uA | 6.71 uA |
+
+ff_cold, with the largest supply and so the largest reset step, gives the lowest figure of the
+three. ss_hot was not run.
 
 The top plates still undershoot their settled phase 1 level by about 0.1 V at tt, because the reset
 takes 0.3 ns while the bottom plates recover through their switches in 1 to 3 ns. The lowest
 figure falls at the ends of the staircase, where |y| = 0.46 V moves one side's level down by about
-0.05 V. In the modulator |y| reaches about 0.65 V at -3 dBFS, which lowers it by another 0.02 V.
+0.05 V. In the modulator |y| reaches about 0.65 V at -3 dBFS, which lowers it by another 0.02 V, to about
+-0.05 V at ff_cold (an estimate from the slope of the staircase, not a modulator run).
 
 A preamplifier reset limited to about 5 ns by an always-on 0.3/2 um device in series with each reset
 switch removed the undershoot (`top_min_v` 0.099 V at tt and 0.127 V at ss_cold). It was not kept,
@@ -59,12 +63,13 @@ raised the quantizer supply current at tt from 5.5 to 19.4 uA.
 The quant_levels testbench now starts from zero (`uic`) with the SR latches set by `.ic`. With the
 comparators clocked by the clock generator the first phase 2 fires them, and with the top plates
 floating in phase 1 ngspice found no operating point at ss_cold. The six settling clocks come before
-anything is measured, and the threshold figures at tt are those of the earlier testbench.
+anything is measured. At tt the outer thresholds are those of the earlier testbench, and the middle
+one moved by one 5 mV step of the staircase, from -0.0025 V to 0.0025 V.
 
-*Source of the figures: the schematic. The dip before the fix comes from an ngspice run at tt of the
-quant_levels deck of commit 20d9b05, as signoff writes it, with the top and bottom plates and the
-comparator nodes saved. The tables come from `signoff sim signoff/vindsm.toml quant_levels` and
-`clk_edges` at tt and ss_cold on the fixed clock generator. The undershoot, the signal-dependent
-levels and the current-limited reset come from ngspice runs of 12 clocks of the new deck at tt,
-ss_cold and ff_cold and from `signoff sim` runs of quant_levels at tt and ss_cold with that reset.
-At ff_cold, which was not run through signoff, the 12-clock run gave -0.03 V at |y| = 0.46 V.*
+*Source of the figures: the schematic. The dip before the fix and the earlier thresholds come from an
+ngspice run at tt of the quant_levels deck of commit 20d9b05, as signoff writes it, with the top and
+bottom plates and the comparator nodes saved, and from `signoff sim` of that deck at tt. The tables
+come from `signoff sim signoff/vindsm.toml quant_levels` at tt, ss_cold and ff_cold and `clk_edges`
+at tt and ss_cold on the fixed clock generator. The undershoot, the signal-dependent levels and the
+current-limited reset come from ngspice runs of 12 clocks of the new deck at tt, ss_cold and ff_cold
+and from `signoff sim` runs of quant_levels at tt and ss_cold with that reset.*
