@@ -27,5 +27,8 @@ adwa [d_rst_n d_clock d_valid2 d_valid1 d_valid0 d_t2 d_t1 d_t0] [d_code1 d_code
 aout [d_code1 d_code0 d_ready d_sel2 d_sel1 d_sel0] [code1 code0 ready sel2 sel1 sel0] logic_out
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n)
 .model dwa_logic d_cosim(simulation="$ROOT/build/cosim/dwa_cosim.so" delay=2n)
-.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n input_load=1f)
+* An unknown logic output is driven low. sel and ready at 0 give every DAC driver a code 0 drive
+* on p2late, through its break-before-make interlock. At vdd/2 a driver decoded whatever its gate
+* thresholds read and drew 26 uA of crowbar current (tt).
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n input_load=1f)
 .ends vindsm
