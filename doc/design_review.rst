@@ -10,7 +10,7 @@ that will cover it and stands in ``signoff/pending``.
 
 Figures in rows 1 to 12 and R2-1 to R2-3 are hand calculations on the plan. Figures in rows C-1 to
 C-4 come from schematic simulations of the named benches in work folders during the first-cut
-design, before commit 7b5fb2f; C-5 names its own run. The rows' figures in CI are in the README's
+design, before commit 7b5fb2f; C-5 to C-7 name their own runs. The rows' figures in CI are in the README's
 results table.
 
 .. list-table::
@@ -182,3 +182,25 @@ results table.
        folder, doc/notes/quantizer-top-plate-dip.md).
      - ``quantizer_top_plate`` (``quant_levels.top_min_v`` at least -0.1 V at every corner), with
        ``quant_levels`` now clocked by ``clockgen``.
+   * - C-6
+     - The DWA logic's output bridge drove an unknown output at vdd/2. With sel and ready at 0.6 V a
+       DAC driver decodes whatever its gate thresholds read and draws 26 µA of crowbar current
+       (operating point of one ``dacdrv`` at tt, schematic, run in a work folder on 2026-12-23).
+     - Minor
+     - An unknown output is driven to 0. With sel and ready low every driver applies code 0 on
+       p2late through its break-before-make interlock, as for a late decision, and draws no static
+       current. The Verilator model gave defined outputs from t = 0 in a bridge-only run, so the
+       unknown level would come from a logic model with unknown states, such as a four-state one
+       before its reset.
+     - ``mod_powerup``, which starts the modulator from a zero supply with the logic in reset.
+   * - C-7
+     - The whole modulator was started only with vdd present at t = 0, and ``bias_startup`` loaded
+       the bias with two PMOS diodes instead of the OTA branches it feeds.
+     - Minor
+     - ``mod_powerup`` ramps vdd from zero in 1 µs with the clocks running and releases the logic
+       reset 10 µs after the ramp. The modulator converted from the first clock after the release
+       at tt and ss_cold. ``bias_startup`` now loads the bias with OTA1, its chopper and OTA2,
+       clocked from t = 0, and gave 2.68 µs at tt and 4.46 µs at ss_cold (schematic, ``signoff
+       sim`` in a work folder, doc/notes/modulator-power-up.md).
+     - ``powerup_clocks`` (at most 20 clocks, tt and ss_cold), ``bias_startup``,
+       ``bias_startup_hot_bcs``.

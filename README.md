@@ -112,6 +112,21 @@ OTA1, and x1 is back under 0.3 V within about 3 ns; 1 ns before each phase edge 
 299b7dd). Only SIGNOFF PASS is signed off; with the
 model, the logic flow and the layout still to come, the run ends SIGNOFF OPEN at best.
 
+Since that run the comparator clock rises only after p1d, `quant_levels` is clocked by `clockgen`,
+`bias_startup` loads the bias with OTA1 and OTA2, and two rows were added. The figures below come
+from `signoff sim` runs of the schematic at the corners named, in a work folder, not yet from a CI
+run (`doc/notes/quantizer-top-plate-dip.md`, `doc/notes/modulator-power-up.md`).
+
+| Row | Limit | tt | ss_cold | Other corners | Status |
+|---|---|---|---|---|---|
+| quantizer_top_plate | >= -0.1 V | 0.0017 V | 0.034 V | -0.030 V at ff_cold, ss_hot not run | met where run |
+| powerup_clocks | <= 20 clocks | 1 | 1 | tt and ss_cold only | met |
+| bias_startup | <= 10 us | 2.68 us | 4.46 us | not run | met where run |
+| bias_startup_hot_bcs | <= 10 us | | 2.22 us | | met |
+| clock_edges | <= 0.5 ns | 0.260 ns | 0.332 ns | not run | met where run |
+| clock_gap | >= 2 ns | 3.96 ns | 3.70 ns | not run | met where run |
+| quantizer thresholds | as above | -0.4125, 0.0025, 0.4125 V | -0.3875, 0.0025, 0.3875 V | -0.4125, 0.0025, 0.4125 V at ff_cold | met where run |
+
 ## Quick start
 
 You need the tools listed below on the machine. Then, in a fresh clone:
@@ -172,6 +187,13 @@ and 128 measured clocks. `benches/mod_post.py` takes the output code 50 ns after
 phase 1, weights the 128 measured codes with a triangular window, and reports the mean code, its
 error against the input in % of full scale, the largest differential output of each integrator over
 the measured clocks, and the mean power delivered by vdd, refp and refn.
+
+`mod_powerup` ramps vdd from zero in 1 us with the clocks running, the references, the input and the
+clock and reset drivers following the supply, and releases the logic reset 10 us after the ramp.
+`benches/powerup_post.py` reports the number of clocks from the release until the modulator
+converts: from that clock on every integrator 1 step agrees with the registered code within 50 mV
+and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
+scale of the input. The run is about 112 clocks.
 
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 29 minutes in the run of
 commit cc0589a on 2026-12-23, of which the sign-off's spec check took 1765 s; the earlier run of
