@@ -89,11 +89,13 @@ foreach ramp 1 100
   alterparam tramp = {$ramp}u
   reset
   * Take 40 or 10 print steps a clock, so one clock is a whole number of steps
+  * Internal steps stay under 5 ns. With 20 ns the 100 us ramp of a core left in its zero-current
+  * state (the planted fault) stopped on 'timestep too small' at ss_cold.
   if $ramp = 1
     tran 4.8828125n 21u 0 5n uic
     set steps = 40
   else
-    tran 19.53125n 120u 0 20n uic
+    tran 19.53125n 120u 0 5n uic
     set steps = 10
   end
 

@@ -200,7 +200,7 @@ results table.
      - ``mod_powerup`` ramps vdd from zero in 1 µs with the clocks running and releases the logic
        reset 10 µs after the ramp. The modulator converted from the first clock after the release
        at tt and ss_cold. ``bias_startup`` now loads the bias with OTA1, its chopper and OTA2,
-       clocked from t = 0, and gave 2.68 µs at tt and 4.46 µs at ss_cold (schematic, ``signoff
+       clocked from t = 0, and gave 2.66 µs at tt and 4.46 µs at ss_cold (schematic, ``signoff
        sim`` in a work folder, doc/notes/modulator-power-up.md).
      - ``powerup_clocks`` (at most 20 clocks, tt and ss_cold), ``bias_startup``,
        ``bias_startup_hot_bcs``.

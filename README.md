@@ -121,8 +121,8 @@ run (`doc/notes/quantizer-top-plate-dip.md`, `doc/notes/modulator-power-up.md`).
 |---|---|---|---|---|---|
 | quantizer_top_plate | >= -0.1 V | 0.0017 V | 0.034 V | -0.030 V at ff_cold, ss_hot not run | met where run |
 | powerup_clocks | <= 20 clocks | 1 | 1 | tt and ss_cold only | met |
-| bias_startup | <= 10 us | 2.68 us | 4.46 us | not run | met where run |
-| bias_startup_hot_bcs | <= 10 us | | 2.22 us | | met |
+| bias_startup | <= 10 us | 2.66 us | 4.46 us | not run | met where run |
+| bias_startup_hot_bcs | <= 10 us | | 2.21 us | | met |
 | clock_edges | <= 0.5 ns | 0.260 ns | 0.332 ns | not run | met where run |
 | clock_gap | >= 2 ns | 3.96 ns | 3.70 ns | not run | met where run |
 | quantizer thresholds | as above | -0.4125, 0.0025, 0.4125 V | -0.3875, 0.0025, 0.3875 V | -0.4125, 0.0025, 0.4125 V at ff_cold | met where run |

@@ -69,11 +69,18 @@ the mirror gates, so the start-up time compares the load current averaged over e
 |---|---|---|---|
 | Live ibias1 | 10.33 uA | 7.89 uA | 13.63 uA |
 | Start-up after the 1 us ramp | 0.12 us | 0.21 us | 0.59 us |
-| Start-up after the 100 us ramp | 2.68 us | 4.46 us | 2.22 us |
+| Start-up after the 100 us ramp | 2.66 us | 4.46 us | 2.21 us |
 
 The CI run of commit cc0589a gave 4.52 us at ss_cold and 2.5 us at 105 C with the diode loads.
 
-*Source of the figures: the schematic, in `signoff sim` runs of mod_powerup and bias_startup at tt
-and ss_cold in a work folder, and, for the bridges, operating-point and transient runs of one
-dacdrv and of the bridges with the d_cosim instance at tt. The ideal loop's window error comes from
-the loop equations with a1 = a2 = 0.5, k1 = 2 and k2 = 1.4.*
+With the clocked loads the planted fault (the bias without its start-up pull-down) stopped the
+100 us ramp on 'timestep too small' at ss_cold, with the core in its zero-current state, so the
+internal step of that ramp is now held under 5 ns. The patched core then stays at 0.18 nA after the
+1 us ramp and 0.32 nA after the 100 us ramp at ss_cold, and the row gets no figure.
+
+*Source of the figures: the schematic. mod_powerup and bias_startup come from `signoff sim` runs
+at tt and ss_cold in a work folder. The planted fault comes from the patched runs of `signoff run
+--only faults` (stopped before its clean run) and an ngspice run of the patched 100 us ramp at
+ss_cold with the 5 ns step. The bridge figures come from an operating point of one dacdrv and a
+transient of the bridges with the d_cosim instance, both at tt. The ideal loop's window error comes
+from the loop equations with a1 = a2 = 0.5, k1 = 2 and k2 = 1.4.*
