@@ -39,9 +39,11 @@ fails the run when none of them converts.
 | tt | 1 | 0.3059 V | 0.98% FS | 0.197 V |
 | ss_cold | 1 | 0.3074 V | 1.23% FS | 0.189 V |
 
-The loop was already running when reset was released. At tt both integrators stayed inside 0.2 V
-through the ramp and the wait. At ss_cold x1 reached 0.39 V while the supply rose and stayed inside
-0.24 V from 1.5 us on. The transient took 590 s at tt and 469 s at ss_cold on a shared machine.
+The loop was already running when reset was released. Reset holds only the DWA pointer and the
+code register, and the comparators drive the DAC through the selection logic while it is held, so a
+count of 1 shows that the release does not disturb the loop. How the loop came up after the ramp
+shows in the integrator outputs instead. At tt both stayed inside 0.2 V through the ramp and the
+wait. At ss_cold x1 reached 0.39 V while the supply rose and stayed inside 0.24 V from 1.5 us on. The transient took 590 s at tt and 469 s at ss_cold on a shared machine.
 
 ## Logic bridges before reset
 
