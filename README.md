@@ -207,8 +207,8 @@ costs 3.4 to 3.5 CPU s at tt in the later run and 4.6 to 4.8 s in the earlier on
 |---|---|
 | `design/` | One subcircuit a file |
 | `rtl/` | DWA logic and its d_cosim wrapper |
-| `benches/` | Testbench decks and the modulator post script |
+| `benches/` | Testbench decks and their post scripts |
 | `sizing/` | gm/ID and transmission-gate sweeps, their generator and tables |
 | `signoff/` | Sign-off configuration, locked limits, pending list |
-| `tests/` | Tests of the post script; planted-fault patches in `tests/cases/` |
+| `tests/` | Tests of the post scripts; planted-fault patches in `tests/cases/` |
 | `doc/` | Design review table and design notes |
