@@ -22,7 +22,8 @@ rp1 p1_src p1 100
 rp1b p1b_src p1b 100
 rp2 p2_src p2 100
 rp2b p2b_src p2b 100
-xchop p2 p2b chop1 chop1b chop2 chop2b vdd 0 chopgen
+* The chopper toggles as phase 2 falls, where the modulator's toggles as p2d falls.
+xchop p2b p2 chop1 chop1b chop2 chop2b vdd 0 chopgen
 
 * Feed the CMFB the ladder mid tap, which follows the supply
 bmid mid 0 V = ({vrefp} + {vrefn}) / 2 * v(vdd) / {vdd}

@@ -3,8 +3,11 @@
 
 * Chopping at fs/2 moves the flicker noise and offset of the pair, the sinks, the top sources and
 * the boosters to fs/2, out of band. The first cut without it had 1.1e-9 V2 of flicker in band and
-* 1.6 mV of offset sigma. The chopper toggles on the rising edge of phase 2, after x1 has been
-* sampled, and holds through phase 2 and phase 1, so every sample of x1 sees one chopper state.
+* 1.6 mV of offset sigma. The chopper toggles as p2d falls, in the gap after phase 2 where no
+* sample of x1 is taken, and holds through phase 1 and phase 2, so every sample of x1 sees one
+* chopper state. Each toggle swaps the pair's gate charge between the summing nodes, so it must
+* come while they are quiet: at p1d falling the x1 sampling switches had just kicked x1, and the
+* integrator gained 1% of x1 at every toggle.
 * Correlated double sampling was not used because it folds the white noise a second time, and the
 * white floor is most of this OTA's budget.
 
@@ -136,38 +139,4 @@ XS7P sensep p1b cmfb vdd sg13_lv_pmos w=1u l=0.2u ng=1
 XS8N sensen p1 cmfb vss sg13_lv_nmos w=0.5u l=0.2u ng=1
 XS8P sensen p1b cmfb vdd sg13_lv_pmos w=1u l=0.2u ng=1
 
-* bottom plates (5 %) and wires
-XCP1 outp vss cparasitic c=11f
-XCP2 outn vss cparasitic c=11f
-XCP3 sharep vss cparasitic c=6.5f
-XCP4 sharen vss cparasitic c=6.5f
-XCP5 sensep vss cparasitic c=4f
-XCP6 sensen vss cparasitic c=4f
-XCP7 cmfb vss cparasitic c=6f
-XCP8 tail vss cparasitic c=5f
-XCP9 folda vss cparasitic c=7f
-XCP10 foldb vss cparasitic c=7f
-XCP11 topa vss cparasitic c=4f
-XCP12 topb vss cparasitic c=4f
-XCP13 gatep vss cparasitic c=5f
-XCP14 gaten vss cparasitic c=5f
-XCP15 ibias vss cparasitic c=12f
-XCP16 vsink vss cparasitic c=8f
-XCP17 vfold vss cparasitic c=6f
-XCP18 vcasp vss cparasitic c=6f
-XCP19 replica vss cparasitic c=4f
-XCP20 boosta vss cparasitic c=5f
-XCP21 boostb vss cparasitic c=5f
-XCP22 mira vss cparasitic c=5f
-XCP23 mirb vss cparasitic c=5f
-XCP32 drivea vss cparasitic c=4f
-XCP33 driveb vss cparasitic c=4f
-XCP24 inp vss cparasitic c=3f
-XCP25 inn vss cparasitic c=3f
-XCP26 gatea vss cparasitic c=3f
-XCP27 gateb vss cparasitic c=3f
-XCP28 sourcep vss cparasitic c=4f
-XCP29 sourcen vss cparasitic c=4f
-XCP30 sourcetp vss cparasitic c=4f
-XCP31 sourcetn vss cparasitic c=4f
 .ends ota1
