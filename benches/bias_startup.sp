@@ -58,10 +58,11 @@ xwire2 ibias2 0 cparasitic c=20f
 .control
 set wr_singlescale
 echo "bias_startup: live operating point"
-* Shunt every node with 1 Tohm for the operating point alone. The OTAs' CMFB nodes have no DC path,
-* so ss_cold found no operating point without the shunts, and with them the 100 us ramp stopped on
-* 'timestep too small' at ss_cold.
-option rshunt=1e12
+* Shunt every node with 10 Gohm for the operating point alone. The OTAs' CMFB nodes have no DC
+* path, and with OTA1's extracted netlist 1 Tohm still found no operating point at ss, 105 C. The
+* shunts move ibias1 by under 0.01%, and in the transients they stopped the 100 us ramp on
+* 'timestep too small' at ss_cold, so they are lifted after the operating point.
+option rshunt=1e10
 op
 option rshunt=1e30
 let vsupply = v(vdd)
