@@ -57,8 +57,10 @@ ccode0 code0 0 5f
 save v(phi1) v(rst_n) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd)
 * XSPICE devices drop trtol to 1; set it back to the default
 set xtrtol=7
-* same accuracy and step as mod_dc (doc/notes/modulator-run-time.md)
-option reltol=1e-3 klu
+* KLU at the project's reltol of 1e-4, where mod_dc uses 1e-3 (doc/notes/modulator-run-time.md)
+* With 1e-3 and OTA1's extracted netlist the run at tt stopped on 'timestep too small' half a clock
+* before its end; with 1e-4 it ran through in the same time.
+option klu
 tran 4n $&stop uic
 rusage trantime
 set wr_vecnames
