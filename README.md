@@ -114,6 +114,21 @@ OTA1, and x1 is back under 0.3 V within about 3 ns; 1 ns before each phase edge 
 299b7dd). Only SIGNOFF PASS is signed off; with the
 model and the logic flow still to come, the run ends SIGNOFF OPEN at best.
 
+Since that run the comparator clock rises only after p1d, `quant_levels` is clocked by `clockgen`,
+`bias_startup` loads the bias with OTA1 and OTA2, and two rows were added. The figures below come
+from `signoff sim` runs of the schematic at the corners named, in a work folder, not yet from a CI
+run (`doc/notes/quantizer-top-plate-dip.md`, `doc/notes/modulator-power-up.md`).
+
+| Row | Limit | tt | ss_cold | Other corners | Status |
+|---|---|---|---|---|---|
+| quantizer_top_plate | >= -0.1 V | 0.0017 V | 0.034 V | -0.030 V at ff_cold, ss_hot not run | met where run |
+| powerup_clocks | <= 20 clocks | 1 | 1 | tt and ss_cold only | met |
+| bias_startup | <= 10 us | 2.66 us | 4.46 us | not run | met where run |
+| bias_startup_hot_bcs | <= 10 us | | 2.21 us | | met |
+| clock_edges | <= 0.5 ns | 0.260 ns | 0.332 ns | not run | met where run |
+| clock_gap | >= 2 ns | 3.96 ns | 3.70 ns | not run | met where run |
+| quantizer thresholds | as above | -0.4125, 0.0025, 0.4125 V | -0.3875, 0.0025, 0.3875 V | -0.4125, 0.0025, 0.4125 V at ff_cold | met where run |
+
 ## Quick start
 
 You need the tools listed below on the machine. Then, in a fresh clone:
@@ -186,6 +201,13 @@ phase 1, weights the 128 measured codes with a triangular window, and reports th
 error against the input in % of full scale, the largest differential output of each integrator over
 the measured clocks, and the mean power delivered by vdd, refp and refn.
 
+`mod_powerup` ramps vdd from zero in 1 us with the clocks running, the references, the input and the
+clock and reset drivers following the supply, and releases the logic reset 10 us after the ramp.
+`benches/powerup_post.py` reports the number of clocks from the release until the modulator
+converts: from that clock on every integrator 1 step agrees with the registered code within 50 mV
+and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
+scale of the input. The run is about 112 clocks.
+
 CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 29 minutes in the run of
 commit cc0589a on 2026-12-23, of which the sign-off's spec check took 1765 s; the earlier run of
 commit 3433cff took 37 minutes (spec check 2252 s), and that of commit 299b7dd 33 minutes (spec check 1982 s). One whole-modulator clock
@@ -198,9 +220,9 @@ costs 3.4 to 3.5 CPU s at tt in the later run and 4.6 to 4.8 s in the earlier on
 |---|---|
 | `design/` | One subcircuit a file |
 | `rtl/` | DWA logic and its d_cosim wrapper |
-| `benches/` | Testbench decks and the modulator post script |
+| `benches/` | Testbench decks and their post scripts |
 | `sizing/` | gm/ID and transmission-gate sweeps, their generator and tables |
 | `layout/` | OTA1 layout script and the picture generator |
 | `signoff/` | Sign-off configurations, locked limits, pending list |
-| `tests/` | Tests of the post script; planted-fault patches in `tests/cases/` |
+| `tests/` | Tests of the post scripts; planted-fault patches in `tests/cases/` |
 | `doc/` | Design review table and design notes |
