@@ -58,7 +58,7 @@ def main():
     write_configuration()
     corners = "ss_cold_wcs,ff_hot_low,ff_wcs"
     failed = 0
-    for bench in BENCHES:
+    for bench in sys.argv[1:] or BENCHES:
         print(f"crossings: {bench} at {corners}", flush=True)
         command = ["signoff", "sim", "build/crossings/vindsm.toml", bench, "--corner", corners, "--samples", "0",
                    "-j", "3", "--out", f"build/crossings/{bench}"]
