@@ -204,3 +204,84 @@ results table.
        sim`` in a work folder, doc/notes/modulator-power-up.md).
      - ``powerup_clocks`` (at most 20 clocks, tt and ss_cold), ``bias_startup``,
        ``bias_startup_hot_bcs``.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed after it landed, from its netlists, its benches and the
+waveforms of whole-modulator runs. The findings below are FC-1 to FC-8 of that review. Their
+figures name the runs that made them; the rows' figures in CI are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The first-cut OTA1's flicker noise alone gave 1.1e-9 V² in the 20 kHz band at tt (1.2e-9
+       in the review's own estimate), against 7.1e-10 V² for all noise at 78 dB.
+     - Serious
+     - OTA1 is chopped at fs/2 at its input, fold, top and booster nodes by the ``chopgen``
+       divider, which toggles as p2d falls (doc/notes/ota1-chopper-noise.md,
+       doc/notes/chopper-toggle-timing.md).
+     - ``ota1_noise`` (project row, at most 1.2e-10 V² at every corner, an estimate from .noise),
+       and ``chopper_overlap``, ``chopper_period``, ``chopper_delay`` on ``chop_timing``.
+   * - FC-2
+     - The sampled white noise was 1.5e-10 V² at tt (1.9e-10 in the review's estimate), because
+       the folding sinks carried more gm than the input pair.
+     - Serious
+     - Pair at 35 µA a side and gm/ID 19, sinks at gm/ID 12 on L 2 µm, 0.75 pF on each output to
+       hold the closed-loop bandwidth to what the 70 ns settling needs.
+     - ``ota1_noise`` (its ``white_v2`` figure), ``ota1_settling``.
+   * - FC-3
+     - The first-cut OTA1's offset sigma of 1.6 mV reached 0.56 %FS in its worst sample, and
+       ``dc_tracking`` runs without mismatch.
+     - Serious
+     - Chopping moves the offset to fs/2. ``int1_offset`` runs integrator 1 with its switches,
+       its chopper and DAC codes that cancel over four clocks, and reads the input-referred drift.
+     - ``int1_offset`` (project row, mean ± 3 sigma within ±0.5 %FS over 30 fixed-seed samples at
+       tt, untrimmed).
+   * - FC-4
+     - A -6 dBFS sine stopped the whole-modulator run with 'timestep too small' at tt. With the
+       extracted OTA1 a DC run at -0.21 V stopped the same way after 100 clocks.
+     - Serious
+     - The DC decks shunt every node with 1 TOhm, which let that run finish
+       (doc/notes/modulator-timestep-extracted.md). The cause and the sine bench come with the
+       behavioural model.
+     - Still open, listed as ``fc4-sine-timestep`` in ``signoff/pending``.
+   * - FC-5
+     - At each charge transfer x1 first moved about 0.23 V the wrong way, so ``int1_swing`` passed
+       by 11 mV.
+     - Serious
+     - The chopper-stabilised OTA1 carries 0.75 pF on each output and a pair of nearly twice the
+       first cut's gm, which holds x1 back while the pair takes over the summing nodes: at tt on
+       the extracted OTA1 the largest x1 over the five levels is 0.298 V
+       (doc/notes/integrator1-kick.md). A limiter in the DAC references was drafted and not taken,
+       because it costs settling time.
+     - ``int1_swing`` (at most 0.4 V, with at least 0.36 V wanted for margin).
+   * - FC-6
+     - The comparator rows hold the bottom-plate switches on, so they describe the comparator
+       outside its circuit.
+     - Serious
+     - Not done yet: offset and decision time in the quantizer come with the behavioural model,
+       whose overload term reads them.
+     - Still open, listed as ``fc6-comparator-in-quantizer`` in ``signoff/pending``.
+   * - FC-7
+     - The adder top plates dipped to -0.40 V for about 1 ns at the start of phase 1.
+     - Minor
+     - The comparator clock rises only after p1d (row C-5).
+     - ``quantizer_top_plate``.
+   * - FC-8
+     - The modulator was only started with vdd present at t = 0, the logic bridges drove sel and
+       ready at vdd/2 before reset, ``bias_startup`` loaded the bias with diodes, and ``ota1_psrr``
+       sees the supply through the OTA alone.
+     - Minor
+     - ``mod_powerup``, an output bridge that drives unknown outputs low, and ``bias_startup`` on
+       the real OTA branches (rows C-6 and C-7). The ripple run of integrator 1 with its switches
+       and DAC feeds the model's ripple term and comes with it.
+     - ``powerup_clocks``, ``bias_startup``, ``bias_startup_hot_bcs``; the ripple run is listed as
+       ``model-noise-terms`` in ``signoff/pending``.
