@@ -39,17 +39,20 @@ xdut inp inn refp refn phi1 phi2 rst_n code1 code0 vdd 0 vindsm
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 
-* shunt every node with 1 TOhm: with the extracted OTA1 the run at tt and -0.21 V stopped on
-* 'timestep too small' after 100 clocks without it (doc/notes/modulator-timestep-extracted.md)
+* 1 TOhm from every node to ground, added against the 'timestep too small' stops; it did not cure
+* them (doc/notes/modulator-timestep-trtol.md), and it leaks under 0.01 fC from a summing node in a
+* run. The runs that showed the cure had it.
 .option rshunt=1e12
 
 .control
 save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
-* XSPICE devices drop trtol to 1, which costs 60% more timepoints; set it back to the default
-set xtrtol=7
-* reltol 1e-3, KLU and the 4 ns step below took 161 clocks at tt from 22.5 to 9.7 min; at tt and
-* vin 0.18 V reltol 1e-3 gave the code stream of reltol 1e-4 over 90 clocks, and the 4 ns step
-* the same mean code with no DAC disagreement (doc/notes/modulator-run-time.md)
+* XSPICE devices drop trtol to 1, and the deck keeps that. With trtol set back to 7, 8 of the 20
+* runs of CI with the chopper-stabilised OTA1 stopped on 'timestep too small' 0.5 to 1.5 ns after a
+* clock edge; with trtol 1 the four runs that had stopped ran through, at twice the time points
+* (doc/notes/modulator-timestep-trtol.md).
+* reltol 1e-3, KLU and the 4 ns step below cut the run time; at tt and vin 0.18 V reltol 1e-3 gave
+* the code stream of reltol 1e-4 over 90 clocks, and the 4 ns step the same mean code with no DAC
+* disagreement (doc/notes/modulator-run-time.md)
 option reltol=1e-3 klu
 * The switched-capacitor nodes have no DC path, so the run starts from zero as at power-up
 tran 4n $&stop uic

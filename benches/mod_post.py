@@ -50,9 +50,13 @@ def read_table(path):
         if name not in table:
             raise PostError(f"{path} lacks the column {name}")
         found[key] = table[name]
-    if np.any(np.diff(found["time"]) <= 0):
+    step = np.diff(found["time"])
+    if np.any(step < 0):
         raise PostError(f"{path} has time points out of order")
-    return found
+    # At a breakpoint ngspice can place two time points closer than the printed precision, and
+    # they print with the same time: keep the later of such rows
+    later = np.append(step > 0, True)
+    return {key: column[later] for key, column in found.items()}
 
 
 def rising_edges(time, signal, level):

@@ -163,6 +163,25 @@ def test_not_finite_fails(tmp_path):
         mod_post.read_table(write(tmp_path, data))
 
 
+def test_time_going_back_fails(tmp_path):
+    print("a record whose time goes back is an error")
+    data = record(stream([2]))
+    data[[100, 101]] = data[[101, 100]]
+    with pytest.raises(mod_post.PostError, match="out of order"):
+        mod_post.read_table(write(tmp_path, data))
+
+
+def test_repeated_time_keeps_later_row(tmp_path):
+    print("two rows printed with the same time: the later one is kept, and the figures hold")
+    data = record(stream([2, 3]), vin=0.4)
+    repeated = np.insert(data, 101, data[101], axis=0)
+    repeated[101, 4] = 0.0
+    table = mod_post.read_table(write(tmp_path, repeated))
+    assert len(table["time"]) == len(data)
+    assert table["x1p"][101] == pytest.approx(data[101, 4])
+    assert mod_post.figures(table)["mean_code_v"] == pytest.approx(0.4, abs=1e-9)
+
+
 def test_short_run_fails(tmp_path):
     print("a run shorter than 160 clocks is an error")
     with pytest.raises(mod_post.PostError, match="clocks"):

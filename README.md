@@ -7,7 +7,8 @@ capacitor DAC whose elements rotate by data-weighted averaging (DWA). Its target
 20 kHz band at -6 dBFS, with 0.6 V differential full scale set by 0.9 V and 0.3 V references.
 
 Every analog block is hand-written SPICE on the PDK's sg13_lv devices, rppd and rsil resistors and
-cap_cmim capacitors. The DWA pointer logic is SystemVerilog, compiled by Verilator and
+cap_cmim capacitors. The first integrator's OTA is chopper-stabilised at fs/2, which moves its
+flicker noise and offset out of the band, and it is drawn and signed off on its extracted layout. The DWA pointer logic is SystemVerilog, compiled by Verilator and
 co-simulated with the transistors through ngspice's d_cosim.
 
 ## Block diagram
@@ -16,8 +17,11 @@ co-simulated with the transistors through ngspice's d_cosim.
            phi1 phi2                       refp refn
               |                              |
           [clockgen]--p1,p1d,p2,p2d,p2late,clkc--> every switch
+              | p2d
+          [chopgen]--chop1, chop2, toggling as p2d falls
               |
- inp/inn --+--[integrator1: ota1, Cs1 = DAC]--x1--[integrator2: ota2]--x2
+              v
+ inp/inn --+--[integrator1: ota1 chopped, Cs1 = DAC]--x1--[integrator2: ota2]--x2
            |        ^                          |                      |
            |        | hi/lo (3 elements)       v                      v
            +------------------------------> [quantizer: adder 1 : 2 : 1.4,
@@ -33,7 +37,9 @@ quantization noise.
 
 | Cell | File | Contents |
 |---|---|---|
-| `ota1`, `ota2` | `design/ota1.sp`, `design/ota2.sp` | Folded cascode with gain-boosted NMOS cascodes, PMOS input, switched-capacitor CMFB |
+| `ota1` | `design/ota1.sp`, `layout/ota1.py` | Folded cascode with gain-boosted NMOS cascodes, PMOS input, switched-capacitor CMFB, choppers at the input, fold, top and booster nodes, 0.75 pF output loads; drawn |
+| `ota2` | `design/ota2.sp` | The same folded cascode at half the current, not chopped |
+| `chopgen` | `design/chopgen.sp` | Divide-by-two of p2d and non-overlapping chopper phases |
 | `integrator1`, `integrator2` | `design/integrator*.sp` | OTA, 2 pF integrating capacitors, 1 pF sampling capacitors (Cs1 is the DAC), switches |
 | `comparator` | `design/comparator.sp` | PMOS preamplifier carrying the input and threshold pairs, NMOS StrongARM latch, SR latch, decision-valid (a change from the plan's single-stage PMOS StrongARM, review finding C-1) |
 | `ladder` | `design/ladder.sp` | rsil string from refp to refn with decoupled taps |

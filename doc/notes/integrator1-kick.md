@@ -16,13 +16,24 @@ from CI.
 
 | DC input | swing1_v | swing2_v |
 |---|---|---|
-LEVELS
+| -0.3 V | 0.196 | 0.165 |
+| -0.25 V | 0.213 | 0.175 |
+| -0.21 V | 0.298 | 0.257 |
+| -0.137 V | 0.216 | 0.155 |
+| 0 V | 0.201 | 0.136 |
+| 0.1 V | 0.209 | 0.146 |
+| 0.18 V | 0.280 | 0.249 |
+| 0.3 V | 0.198 | 0.170 |
+
+The worst of these is 0.298 V, 0.102 V under the limit. A ninth level, 0.247 V, stopped on
+'timestep too small' after 77 clocks and gave no figure.
 
 A current limiter in the DAC references, bypassed by p2late, was also drafted. It held x1 under
 0.22 V at tt and ss_hot, but it slows the charge transfer, and the extracted OTA1 keeps only 1.5 ns
 of settling margin at ss_cold, so it was not taken.
 
 *Source: the extracted OTA1, `signoff sim signoff/vindsm.toml mod_dc --corner tt` on commits
-5a67fbd (the five levels of the rows, -0.21 V with the shunt of
-`modulator-timestep-extracted.md`) and CHECKCOMMIT (the levels between them), in work folders on
+5e2fcf7 (the five levels of the rows; -0.21 V with the 1 TOhm shunt of the note 'mod_dc:
+timestep too small with the extracted OTA1') and 5fd5e40 (the four levels between them, the
+shunt in the deck), all at reltol 1e-3, in work folders on
 2026-12-23 and 2026-12-24.*

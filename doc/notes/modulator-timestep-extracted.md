@@ -11,5 +11,9 @@ from a summing node over a whole run, far below one code's charge.
 The cause inside the simulator was not found. It belongs with the sine run that stops in the
 same way (review finding FC-4), which stays listed in `signoff/pending`.
 
+Later: the shunt did not cure it. CI with the shunt stopped 8 of 20 runs at every corner, and the
+schematic OTA1 stopped too. The deck now keeps XSPICE's trtol of 1, with which the stopped runs ran
+through (note 'mod_dc: timestep too small at clock edges, mended by XSPICE's own trtol').
+
 *Source: the extracted OTA1 (layout of commit 5e2fcf7), `signoff sim signoff/vindsm.toml mod_dc
 --corner tt` and the same run deck with the shunt, in work folders on 2026-12-23.*
