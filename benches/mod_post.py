@@ -21,8 +21,15 @@ class PostError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+ALIASES = {"time": "time", "phi1": "v(phi1)", "code1": "v(code1)", "code0": "v(code0)",
+           "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)", "x2p": "v(xdut.x2p)", "x2n": "v(xdut.x2n)",
+           "vin_set": "v(vin_set)", "vdd": "v(vdd)", "i_vdd": "i(vsupply)", "refp": "v(refp_src)",
+           "i_refp": "i(vrefp)", "refn": "v(refn_src)", "i_refn": "i(vrefn)"}
+
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale, as
+    {key: values} for columns = {key: vector name}."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path} is missing")
@@ -40,13 +47,8 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise PostError(f"{path} holds a value that is not finite")
     table = dict(zip(names, data.T))
-    aliases = {"time": "time", "phi1": "v(phi1)", "code1": "v(code1)", "code0": "v(code0)",
-               "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)", "x2p": "v(xdut.x2p)", "x2n": "v(xdut.x2n)",
-               "vin_set": "v(vin_set)", "vdd": "v(vdd)", "i_vdd": "i(vsupply)", "refp": "v(refp_src)",
-               "i_refp": "i(vrefp)", "refn": "v(refn_src)", "i_refn": "i(vrefn)"}
     found = {}
-    for key in COLUMNS:
-        name = aliases[key]
+    for key, name in columns.items():
         if name not in table:
             raise PostError(f"{path} lacks the column {name}")
         found[key] = table[name]
@@ -57,6 +59,11 @@ def read_table(path):
     # they print with the same time: keep the later of such rows
     later = np.append(step > 0, True)
     return {key: column[later] for key, column in found.items()}
+
+
+def read_table(path):
+    """The columns of the whole-modulator record that figures() reads."""
+    return read_columns(path, {key: ALIASES[key] for key in COLUMNS})
 
 
 def rising_edges(time, signal, level):

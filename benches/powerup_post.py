@@ -20,37 +20,12 @@ COLUMNS = {"time": "time", "phi1": "v(phi1)", "rst_n": "v(rst_n)", "code1": "v(c
            "x2n": "v(xdut.x2n)", "vin_set": "v(vin_set)", "vdd": "v(vdd)"}
 
 
-class PostError(Exception):
-    pass
+PostError = mod_post.PostError
 
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    names = [name.lower() for name in lines[0].split()]
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if not rows:
-        raise PostError(f"{path} holds no data")
-    if any(len(row) != len(names) for row in rows):
-        raise PostError(f"{path} has rows whose width differs from its header")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise PostError(f"{path} holds a value that is not a number: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise PostError(f"{path} holds a value that is not finite")
-    table = dict(zip(names, data.T))
-    found = {}
-    for key, name in COLUMNS.items():
-        if name not in table:
-            raise PostError(f"{path} lacks the column {name}")
-        found[key] = table[name]
-    if np.any(np.diff(found["time"]) <= 0):
-        raise PostError(f"{path} has time points out of order")
-    return found
+    """Columns of the power-up record; mod_post reads the wrdata file."""
+    return mod_post.read_columns(path, COLUMNS)
 
 
 def release_time(table, supply):
