@@ -249,9 +249,10 @@ figures name the runs that made them; the rows' figures in CI are in the README'
      - A -6 dBFS sine stopped the whole-modulator run with 'timestep too small' at tt. With the
        extracted OTA1 a DC run at -0.21 V stopped the same way after 100 clocks.
      - Serious
-     - The DC decks shunt every node with 1 TOhm, which let that run finish
-       (doc/notes/modulator-timestep-extracted.md). The cause and the sine bench come with the
-       behavioural model.
+     - A 1 TOhm shunt on every node let that run finish, but CI then stopped 8 of 20 DC runs at
+       every corner, with the schematic OTA1 too. The DC decks now keep XSPICE's trtol of 1 in
+       place of 7, and the runs that had stopped ran through at twice the time points
+       (doc/notes/modulator-timestep-trtol.md). The sine bench comes with the behavioural model.
      - Still open, listed as ``fc4-sine-timestep`` in ``signoff/pending``.
    * - FC-5
      - At each charge transfer x1 first moved about 0.23 V the wrong way, so ``int1_swing`` passed

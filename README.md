@@ -63,77 +63,77 @@ quantization noise.
 
 ## Results
 
-OTA1 is now drawn (`layout/ota1.py`) and chopper-stabilised, and every modulator bench simulates
-its extracted layout; `doc/notes/ota1-layout.md` gives its sign-off and the OTA1 rows measured on
-it. The table below is older than both changes. All transistor figures in it come from the
-schematic (SPICE netlists, no layout drawn or extracted yet) in `signoff run signoff/vindsm.toml`,
-run by `.ci/run` on a clean clone with an empty HOME on 2026-12-23, commit cc0589a. That run
-ended SIGNOFF OPEN: every transistor row is met, and what is open stands in `signoff/pending`. Each figure is the worst over the corners and inputs that
-the row runs; the corner column names where it fell. The clean-clone runs of commits 3433cff (before)
-and 299b7dd (after, also SIGNOFF OPEN) gave the same figures.
+All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-24, commit
+ef4855f, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
+`signoff/vindsm.toml` (SIGNOFF OPEN: every row measured is met, and what is open stands in
+`signoff/pending`). Only SIGNOFF PASS is signed off; with the model and the logic flow still to
+come, the modulator's run ends SIGNOFF OPEN at best.
+
+Source: "extracted" means OTA1 as drawn (`layout/ota1.py`), extracted by the sign-off with its
+wiring capacitance, and every other block from its schematic; every bench that holds OTA1 runs it
+so (the run folders' `cells.spice` carry the extracted subcircuit). The sign-off's own table words
+every row "met on the schematic" all the same. "schematic" means a bench without OTA1. Each figure is the worst over the corners, inputs or samples that the row
+runs, and the next column names where it fell.
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
-| ota1_settling | <= 70 ns | 51.7 ns | schematic | ss_cold | met |
-| ota1_phase_margin | >= 60 deg | 89.5 deg | schematic | ff_cold | met |
-| ota1_cm_phase_margin | >= 45 deg | 85.3 deg | schematic | ff_cold | met |
-| ota1_dc_gain | >= 55 dB | 58.9 dB | schematic | ss_hot | met |
-| ota1_psrr | >= 50 dB | 70.1 dB | schematic, 30 mismatch samples | tt, sample 4 | met |
+| ota1_settling | <= 70 ns | 68.5 ns | extracted | ss_cold | met, 1.5 ns margin |
+| ota1_phase_margin | >= 60 deg | 86.9 deg | extracted | ff_cold | met |
+| ota1_cm_phase_margin | >= 45 deg | 87.6 deg | extracted | ff_cold | met |
+| ota1_dc_gain | >= 55 dB | 59.0 dB | extracted | ss_hot | met |
+| ota1_psrr | >= 50 dB | 79.6 dB | extracted, 30 mismatch samples | tt, sample 11 | met |
 | ota2_phase_margin | >= 60 deg | 82.8 deg | schematic, worse of both phase networks | ff_cold | met |
 | ota2_cm_phase_margin | >= 45 deg | 81.1 deg | schematic | tt | met |
-| bias_startup | <= 10 us | 4.52 us | schematic | ss_cold | met |
-| dc_tracking | <= 0.5 %FS | 0.064 %FS | schematic, whole modulator | ff_cold, vin = -0.3 V | met |
-| int1_swing | <= 0.4 V | 0.389 V | schematic, whole modulator | tt, vin = -0.21 V | met, 11 mV margin |
-| int2_swing | <= 0.4 V | 0.240 V | schematic, whole modulator | tt, vin = -0.21 V | met |
-| peak_tracking | <= 0.5 %FS | 0.054 %FS | schematic, whole modulator | tt, vin = -0.424 V | met |
-| power | <= 0.6 mW | 0.234 mW | schematic, whole modulator | tt, vin = 0 | met |
+| bias_startup | <= 10 us | 4.46 us | extracted (OTA branches as load) | ss_cold | met |
+| dc_tracking | <= 0.5 %FS | 0.208 %FS | extracted, whole modulator | ss_cold, vin = -0.21 V | met |
+| int1_swing | <= 0.4 V | 0.290 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.11 V margin |
+| int2_swing | <= 0.4 V | 0.244 V | extracted, whole modulator | tt, vin = -0.21 V | met |
+| peak_tracking | <= 0.5 %FS | 0.167 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
+| power | <= 0.6 mW | 0.273 mW | extracted, whole modulator | tt, vin = 0 | met |
 | sndr | >= 78 dB | none | model, not built | | pending |
 | overload_free | >= -3 dBFS | none | model, not built | | pending |
 | sndr_ripple (stretch) | >= 74 dB | none | model, not built | | pending (key `sndr-ripple`) |
-| model_agreement | <= 0.5 %FS | none | model against schematic, not built | | pending |
+| model_agreement | <= 0.5 %FS | none | model against the transistor modulator, not built | | pending |
 | dwa_bench | 0 failures | none | logic bench, not written | | pending |
 | dwa_reset | 0 unknown outputs | none | Icarus reset test, not written | | pending |
 | dwa_setup_slack | >= 0 ns | none | OpenROAD flow, not run | | pending |
 | dwa_hold_slack | >= 0 ns | none | OpenROAD flow, not run | | pending |
 | dwa_route | 0 violations | none | OpenROAD flow, not run | | pending |
 
+The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation, LVS with 73
+devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked DC-gain row at
+59.0 dB (ss_hot, extracted).
+
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
+| ota1_noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
+| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.163 %FS | extracted, 30 fixed-seed samples | tt | met |
+| ota1_dc_gain_hot_bcs | >= 55 dB | 56.1 dB | extracted | ss, 1.08 V, 105 C, bcs | met |
+| ota1_settling_hot_bcs | <= 70 ns | 36.0 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
+| bias_startup_hot_bcs | <= 10 us | 2.21 us | extracted (OTA branches as load) | ss, 1.08 V, 105 C, bcs | met |
+| powerup_clocks | <= 20 clocks | 1 | extracted, whole modulator | tt and ss_cold | met |
+| dac_code_agreement | 0 clocks | 0 | extracted, whole modulator, 20 runs | all | met |
 | comparator_decision | <= 3 ns at 1 mV | 2.31 ns | schematic | ss_hot | met |
 | comparator_offset | sigma <= 5 mV | 3.88 mV | schematic, 30 fixed-seed samples | tt | met |
-| ota1_dc_gain_hot_bcs | >= 55 dB | 57.2 dB | schematic | ss, 1.08 V, 105 C, bcs | met |
-| ota1_settling_hot_bcs | <= 70 ns | 32.3 ns | schematic | ss, 1.08 V, 105 C, bcs | met |
-| bias_startup_hot_bcs | <= 10 us | 2.5 us | schematic | ss, 1.08 V, 105 C, bcs | met |
 | clock_edges | <= 0.5 ns | 0.433 ns | schematic | ss_hot | met |
 | clock_gap | >= 2 ns | 3.45 ns | schematic | ss_hot | met |
 | dac_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
-| quantizer_low_threshold | -0.45 to -0.35 V | -0.4125 to -0.3825 V | schematic | ss_cold | met |
-| quantizer_mid_threshold | -0.02 to 0.02 V | -0.0025 to 0.0025 V | schematic | tt | met |
-| quantizer_high_threshold | 0.35 to 0.45 V | 0.3825 to 0.4125 V | schematic | ss_cold | met |
-| dac_code_agreement | 0 clocks | 0 | schematic, whole modulator, 20 runs | all | met |
+| chopper_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
+| chopper_period | 390.5 to 390.75 ns | 390.625 ns | schematic | all corners | met |
+| chopper_delay | <= 2.5 ns | 1.53 ns | schematic | ss_hot | met |
+| quantizer_low_threshold | -0.45 to -0.35 V | -0.4125 to -0.3875 V | schematic | tt and ff_cold, ss_cold | met |
+| quantizer_mid_threshold | -0.02 to 0.02 V | 0.0025 V | schematic | all corners | met |
+| quantizer_high_threshold | 0.35 to 0.45 V | 0.3875 to 0.4125 V | schematic | ss_cold, tt and ff_cold | met |
+| quantizer_top_plate | >= -0.1 V | -0.030 V | schematic | ff_cold | met |
 
-`int1_swing` takes its figure from a peak about 2.5 ns into phase 2, when the DAC charge reaches
-OTA1, and x1 is back under 0.3 V within about 3 ns; 1 ns before each phase edge |x1| stays within
-0.17 V (schematic, x1 waveform of the `mod_dc` run at tt and vin = -0.21 V in the CI run of commit
-299b7dd). Only SIGNOFF PASS is signed off; with the
-model and the logic flow still to come, the run ends SIGNOFF OPEN at best.
-
-Since that run the comparator clock rises only after p1d, `quant_levels` is clocked by `clockgen`,
-`bias_startup` loads the bias with OTA1 and OTA2, and two rows were added. The figures below come
-from `signoff sim` runs of the schematic at the corners named, in a work folder, not yet from a CI
-run (`doc/notes/quantizer-top-plate-dip.md`, `doc/notes/modulator-power-up.md`).
-
-| Row | Limit | tt | ss_cold | Other corners | Status |
-|---|---|---|---|---|---|
-| quantizer_top_plate | >= -0.1 V | 0.0017 V | 0.034 V | -0.030 V at ff_cold, ss_hot not run | met where run |
-| powerup_clocks | <= 20 clocks | 1 | 1 | tt and ss_cold only | met |
-| bias_startup | <= 10 us | 2.66 us | 4.46 us | not run | met where run |
-| bias_startup_hot_bcs | <= 10 us | | 2.21 us | | met |
-| clock_edges | <= 0.5 ns | 0.260 ns | 0.332 ns | not run | met where run |
-| clock_gap | >= 2 ns | 3.96 ns | 3.70 ns | not run | met where run |
-| quantizer thresholds | as above | -0.4125, 0.0025, 0.4125 V | -0.3875, 0.0025, 0.3875 V | -0.4125, 0.0025, 0.4125 V at ff_cold | met where run |
+`int1_swing` has at least the 10% margin that review finding FC-5 asked for (0.36 V) at every
+corner: the largest x1 over the four corners and five levels is 0.290 V (tt), 0.274 V (ss_cold),
+0.273 V (ff_cold) and 0.253 V (ss_hot). `doc/notes/integrator1-kick.md` gives the levels between
+the five. Beyond the four corners of CI, `doc/notes/crossings.md` records each block's shortest
+bench at three crossings of the supply, temperature and passive ranges; the two that failed there
+stand in `signoff/pending`.
 
 ## Quick start
 
@@ -205,7 +205,9 @@ The whole-modulator benches (`mod_dc`, `mod_peak`) run the complete circuit for 
 and 128 measured clocks. `benches/mod_post.py` takes the output code 50 ns after each rising edge of
 phase 1, weights the 128 measured codes with a triangular window, and reports the mean code, its
 error against the input in % of full scale, the largest differential output of each integrator over
-the measured clocks, and the mean power delivered by vdd, refp and refn.
+the measured clocks, and the mean power delivered by vdd, refp and refn. The decks keep XSPICE's
+truncation-error tolerance (trtol 1): with trtol 7 a Newton step ran away 0.5 to 1.5 ns after a
+clock edge in 8 of 20 runs (`doc/notes/modulator-timestep-trtol.md`).
 
 `mod_powerup` ramps vdd from zero in 1 us with the clocks running, the references, the input and the
 clock and reset drivers following the supply, and releases the logic reset 10 us after the ramp.
@@ -214,11 +216,15 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 29 minutes in the run of
-commit cc0589a on 2026-12-23, of which the sign-off's spec check took 1765 s; the earlier run of
-commit 3433cff took 37 minutes (spec check 2252 s), and that of commit 299b7dd 33 minutes (spec check 1982 s). One whole-modulator clock
-costs 3.4 to 3.5 CPU s at tt in the later run and 4.6 to 4.8 s in the earlier one;
-`doc/notes/modulator-run-time.md` gives the measurement and why the decks run 16 + 128 clocks.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 145 minutes in the run of commit
+ef4855f on 2026-12-24, of which the modulator's spec check took 8018 s and its faults check
+626 s. That is over the 60 minutes that CI should stay under, and far over the 30 it aims at: the
+20 `mod_dc` runs and 2 `mod_peak` runs of 144 clocks each took 25 to 33 minutes a run, eight at a
+time, and the two `mod_powerup` runs 27 minutes. At tt a clock cost 10.6 s of transient analysis
+(1530 s for 144 clocks at 0 V), three times the 3.4 to 3.5 CPU s of the run of commit cc0589a
+(29 minutes in all), with the chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1
+(`doc/notes/modulator-timestep-trtol.md`);
+`doc/notes/modulator-run-time.md` gives that measurement and why the decks run 16 + 128 clocks.
 
 ## Layout of the repository
 
