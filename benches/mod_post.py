@@ -152,11 +152,13 @@ def figures(table):
     }
 
 
-def main(argv):
+def print_figures(argv, record, evaluate):
+    """Reads the record in the run folder (argv[1] or $SIGNOFF_DIR), prints evaluate(path)'s
+    figures as "name = value" and returns 0, or prints the error and returns 1."""
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'modulator.txt'}", file=sys.stderr)
+    print(f"reading {folder / record}", file=sys.stderr)
     try:
-        result = figures(read_table(folder / "modulator.txt"))
+        result = evaluate(folder / record)
     except PostError as error:
         print(f"error: {error}")
         return 1
@@ -166,6 +168,10 @@ def main(argv):
             return 1
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return print_figures(argv, "modulator.txt", lambda path: figures(read_table(path)))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Modulator power-up figures"""
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -107,19 +105,7 @@ def figures(table):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'powerup.txt'}", file=sys.stderr)
-    try:
-        result = figures(read_table(folder / "powerup.txt"))
-    except PostError as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return mod_post.print_figures(argv, "powerup.txt", lambda path: figures(read_table(path)))
 
 
 if __name__ == "__main__":
