@@ -13,15 +13,13 @@ WINDOW_CLOCKS = 128
 SAMPLE_DELAY = 50e-9
 INTEGRATOR_GAIN = 0.5
 STEP_TOLERANCE = 0.05
-COLUMNS = ("time", "phi1", "code1", "code0", "x1p", "x1n", "x2p", "x2n", "vin_set",
-           "vdd", "i_vdd", "refp", "i_refp", "refn", "i_refn")
 
 
 class PostError(Exception):
     pass
 
 
-ALIASES = {"time": "time", "phi1": "v(phi1)", "code1": "v(code1)", "code0": "v(code0)",
+COLUMNS = {"time": "time", "phi1": "v(phi1)", "code1": "v(code1)", "code0": "v(code0)",
            "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)", "x2p": "v(xdut.x2p)", "x2n": "v(xdut.x2n)",
            "vin_set": "v(vin_set)", "vdd": "v(vdd)", "i_vdd": "i(vsupply)", "refp": "v(refp_src)",
            "i_refp": "i(vrefp)", "refn": "v(refn_src)", "i_refn": "i(vrefn)"}
@@ -63,7 +61,7 @@ def read_columns(path, columns):
 
 def read_table(path):
     """The columns of the whole-modulator record that figures() reads."""
-    return read_columns(path, {key: ALIASES[key] for key in COLUMNS})
+    return read_columns(path, COLUMNS)
 
 
 def rising_edges(time, signal, level):

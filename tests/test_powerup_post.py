@@ -158,6 +158,14 @@ def test_garbled_value_fails(tmp_path):
         powerup_post.read_table(path)
 
 
+def test_time_going_back_fails(tmp_path):
+    print("a record whose time goes back is an error, through the reader shared with mod_post")
+    data = record()
+    data[[500, 501]] = data[[501, 500]]
+    with pytest.raises(powerup_post.PostError, match="out of order"):
+        powerup_post.read_table(write(tmp_path, data))
+
+
 def test_code_between_levels_fails(tmp_path):
     print("a code bit at half the supply when it is sampled is an error")
     data = record()

@@ -35,5 +35,5 @@ of settling margin at ss_cold, so it was not taken.
 *Source: the extracted OTA1, `signoff sim signoff/vindsm.toml mod_dc --corner tt` on commits
 5e2fcf7 (the five levels of the rows; -0.21 V with the 1 TOhm shunt of the note 'mod_dc:
 timestep too small with the extracted OTA1') and 5fd5e40 (the four levels between them, the
-shunt in the deck), all at reltol 1e-3, in work folders on
+shunt in the deck), all at reltol 1e-3 and trtol 7, in work folders on
 2026-12-23 and 2026-12-24.*

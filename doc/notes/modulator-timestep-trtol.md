@@ -44,6 +44,9 @@ all 144 clocks:
 | ff_cold, -0.21 V | 125,709 | 0.160 %FS | 0.259 V | 0.217 V | 0 |
 | ff_cold, 0 V | 127,442 | 0.144 %FS | 0.206 V | 0.149 V | 0 |
 
+In the clean-clone CI run of commit ef4855f, with trtol 1, all 20 `mod_dc` runs and both `mod_peak`
+runs ran their 144 clocks at every corner (extracted OTA1), in 25 to 33 minutes a run.
+
 The cost is about twice the time points: the stopped ss_cold run at -0.3 V had taken 45,424 for its
 first 129 clocks with trtol 7. reltol 1e-4 with trtol 7, the tool notes' advice, also ran through
 (ff_cold 0 V, 145,701 points; ss_cold 0.18 V, 128,171), at a higher cost. The time-out of `mod_dc`
