@@ -60,6 +60,8 @@ rusage trantime
 rusage tranpoints
 set wr_vecnames
 set wr_singlescale
+* 15 digits keep apart the time points that trtol 1 places within 1e-14 s at some edges
+set numdgt=15
 wrdata modulator.txt v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
 .endc
 .end

@@ -53,8 +53,8 @@ def read_columns(path, columns):
     step = np.diff(found["time"])
     if np.any(step < 0):
         raise PostError(f"{path} has time points out of order")
-    # At a breakpoint ngspice can place two time points closer than the printed precision, and
-    # they print with the same time: keep the later of such rows
+    # Keep the later of two rows printed with the same time; ngspice can place time points closer
+    # than a record's printed precision
     later = np.append(step > 0, True)
     return {key: column[later] for key, column in found.items()}
 

@@ -52,9 +52,12 @@ first 129 clocks with trtol 7. reltol 1e-4 with trtol 7, the tool notes' advice,
 (ff_cold 0 V, 145,701 points; ss_cold 0.18 V, 128,171), at a higher cost. The time-out of `mod_dc`
 and `mod_peak` went from 40 to 90 minutes a run.
 
-With trtol 1, ngspice placed some pairs of time points closer than wrdata prints, so two rows
-had the same time: twice in each ff_cold run, once at tt (that one at the rise of phase 2). `benches/mod_post.py` keeps the later of such rows and still
-fails a record whose time goes back (tests in `tests/test_mod_post.py`).
+With trtol 1, ngspice placed some pairs of time points closer than wrdata printed them (about
+1e-14 s at 2e-5 s), so two rows had the same time: twice in each ff_cold run and once at tt (at the
+rise of phase 2). The deck now prints 15 digits (`set numdgt=15`): the tt, -0.21 V run taken again
+so gave 84,643 rows with no repeated time and the same figures as in CI. `benches/mod_post.py` still
+keeps the later of two rows with the same time and fails a record whose time goes back (tests in
+`tests/test_mod_post.py` and `tests/test_powerup_post.py`).
 
 The -6 dBFS sine run of review finding FC-4 stopped in the same way with the old settings; it comes
 with the behavioural model and stays listed in `signoff/pending`.
