@@ -131,7 +131,9 @@ Rdc2n fb2n xint2.sump 10G
 save v(x1p) v(x1n)
 
 echo "int1_offset: 4 warm-up clocks, then 16 clocks of alternating DAC codes at zero input"
-tran 0.1n 4.05u
+* Internal steps up to 2 ns between the edges: on sample 1 at tt the offset read -0.149122 %FS,
+* against -0.149101 %FS with a 0.1 ns ceiling, in a quarter of the time (doc/notes/ci-run-time.md)
+tran 0.1n 4.05u 0 2n
 
 * x1 90 ns into phase 2 of clocks 4 and 20, in the same chopper state and DAC code
 let x1 = v(x1p) - v(x1n)

@@ -68,7 +68,9 @@ save v(outp) v(outn) v(inp) v(inn) v(xota.cmfb) v(xota.vsink)
 
 * settle the CMFB over 24 clocks
 echo "ota1_gain: settling the CMFB"
-tran 0.2n 4.6875u
+* Internal steps up to 2 ns: at tt the lowest gain read 71.7565 dB, as with a 0.2 ns ceiling
+* (doc/notes/ci-run-time.md)
+tran 0.2n 4.6875u 0 2n
 let common = (v(outp) + v(outn)) / 2
 meas tran cm_settled avg common from=4.4921875u to=4.6875u
 alter vtarget dc = $&cm_settled

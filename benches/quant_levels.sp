@@ -77,7 +77,9 @@ let clocks = 6 + 3 * 25 + 1
 let stop = clocks * 195.3125n
 * The comparators fire in the first phase 2 and the top plates float in phase 1, so no operating
 * point holds every node (ss_cold found none); the run starts from zero and settles for six clocks.
-tran 0.5n $&stop uic
+* Internal steps up to 2 ns between the edges: at tt the three thresholds read the same as with a
+* 0.5 ns ceiling, and the lowest top plate 2.0 mV against 1.7 mV (doc/notes/ci-run-time.md)
+tran 0.5n $&stop 0 2n uic
 meas tran supply find v(vdd) at=1n
 let half = 0.5 * supply
 let first = 6 * 195.3125n

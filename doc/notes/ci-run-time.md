@@ -1,0 +1,79 @@
+# CI run time: 145 minutes, over the 120 that CI may take
+
+## Seen
+
+The clean-clone CI run of commit ef4855f (2026-12-24) took 145 minutes; the next CI, on the
+commit after it, did not finish within its 7200 s and was refused. The spec check took 8018 s and
+the faults check 626 s. From the run folders of that CI run (start and end of each run, eight runs
+at a time), the CPU time of the spec check was about 56,400 s:
+
+| Bench | Runs | CPU s in all |
+|---|---|---|
+| `mod_dc` | 20 | 33,093 |
+| `int1_offset` | 30 | 6,826 |
+| `mod_peak` | 2 | 3,605 |
+| `mod_powerup` | 2 | 3,292 |
+| `bias_startup` | 5 | 2,551 |
+| `quant_levels` | 4 | 1,996 |
+| `ota1_psrr` | 30 | 1,757 |
+| the other ten benches | 68 | 3,326 |
+
+The last two runs to start, the two `mod_powerup` runs, began at 6351 s and held two cores for
+27 minutes while the other six stood idle.
+
+## Cause
+
+- Whole-modulator runs: a clock of the whole modulator costs about 10 s at trtol 1. A profile of 13
+  clocks at tt (`rusage all`, one ngspice thread) gave 10,825 time points, 29% of them rejected,
+  39,332 Newton iterations and 107 s of the 118 s in loading the devices: 708 MOS transistors in the
+  PSP model and 80 r3_cmc resistors, 2.7 ms an iteration. The time points sit at the clock edges,
+  ten to thirty a 0.5 ns bin (`doc/notes/modulator-timestep-trtol.md` on why trtol is 1).
+- Four block benches took internal steps no longer than their print step, because ngspice's
+  largest step defaults to the print step: 0.1 ns in `int1_offset` (40,500 points for 21 clocks),
+  0.2 ns in `ota1_psrr` and `ota1_gain`, 0.5 ns in `quant_levels`.
+- signoff starts the benches in the order of the rows, so the longest project run came last.
+
+## Fix
+
+- `int1_offset`, `ota1_psrr`, `ota1_gain` and `quant_levels` let the internal step grow to 2 ns
+  between the edges (`tran TSTEP TSTOP 0 2n`); the edges still get the short steps that the
+  truncation error asks for. Each was run once before and after on the CI run deck, one thread:
+
+  | Bench, case | Before | After | Transient time after |
+  |---|---|---|---|
+  | `int1_offset`, tt sample 1 | -0.149101 %FS | -0.149122 %FS (4 ns ceiling: -0.149137) | 53 s, against about 220 s |
+  | `ota1_psrr`, tt sample 1 | 87.1652 dB | 87.1653 dB | |
+  | `ota1_gain`, tt | 71.7565 dB | 71.7565 dB | |
+  | `quant_levels`, tt | thresholds -0.4125, 0.0025, 0.4125 V; top plate 1.7 mV | the same thresholds; top plate 2.0 mV | 346 s |
+
+- The project rows in `signoff/vindsm.toml` now run longest first: the power-up row, the
+  quantizer, OTA1 noise and offset, the hot-bcs rows, the comparator, the clock rows.
+
+## Tried for the whole-modulator runs, and not kept
+
+Each on the CI run decks of the `mod_dc` levels that had stopped with trtol 7 (commit 69b5678),
+one ngspice thread a run, in work folders, on 2026-12-24:
+
+| Change | Result |
+|---|---|
+| trtol 7 with 0.1 fF from every node to ground (`cshunt=1e-16`) | ss_cold 0.18 V ran through (50,746 time points, 755 s); ff_cold 0 V stopped at 3.71 us |
+| trtol 7 with linear resistors in place of every rsil and rppd (a diagnostic, not the design) | 4 of the 8 stopped (ff_cold -0.21 V, 0 V; ss_cold -0.3 V; ss_hot -0.21 V) |
+| trtol 2 and trtol 3 | trtol 2 stopped at ff_cold 0 V at 6.35 us; trtol 3 not run to the end |
+| trtol 1 with chgtol 1e-13 (2.2 times fewer time points in 13 clocks) | 2 of 8 stopped (ss_hot -0.21 V, tt -0.21 V) |
+| trtol 7 with itl4=5 | stopped at the same time points as before |
+| trapezoidal integration at trtol 1, 13 clocks | 17% faster; not run longer |
+
+Every setting that lets the step grow at the clock edges brings the stops back. Reading ngspice's
+OSDI load code: an OSDI device is evaluated at the last Newton iterate (`CKTrhsOld`) also when a
+time point is retried after a failed Newton, where ngspice's own devices predict from their state
+history, so a runaway iterate that gives a NaN is never left. That is a reading of the source, not
+a measurement. The whole-modulator decks keep trtol 1 and the default chgtol.
+
+signoff already runs ngspice with one thread (its `.spiceinit` sets `num_threads=1`).
+
+## Still open
+
+With the fixes above the spec check is projected at about 6,500 to 6,700 s (a list schedule of the
+CI run's durations, eight at a time), plus 626 s of faults: about 2 hours, at the CI limit and
+twice the 60 minutes. The whole-modulator runs are 40,000 of the remaining 50,000 CPU s. Not yet
+run as a whole CI. The `ci-time` row in `signoff/pending` holds it.
