@@ -41,10 +41,10 @@ The last two runs to start, the two `mod_powerup` runs, began at 6351 s and held
 
   | Bench, case | Before | After | Transient time after |
   |---|---|---|---|
-  | `int1_offset`, tt sample 1 | -0.149101 %FS | -0.149122 %FS (4 ns ceiling: -0.149137) | 53 s, against about 220 s |
+  | `int1_offset`, tt sample 1 | -0.149101 %FS | -0.149122 %FS (4 ns ceiling: -0.149137) | 53 s alone; the CI run took about 220 s a sample, eight runs at a time |
   | `ota1_psrr`, tt sample 1 | 87.1652 dB | 87.1653 dB | |
   | `ota1_gain`, tt | 71.7565 dB | 71.7565 dB | |
-  | `quant_levels`, tt | thresholds -0.4125, 0.0025, 0.4125 V; top plate 1.7 mV | the same thresholds; top plate 2.0 mV | 346 s |
+  | `quant_levels`, tt | thresholds -0.4125, 0.0025, 0.4125 V; top plate 1.7 mV | the same thresholds; top plate 2.0 mV | 346 s alone; the CI run took 508 s, eight runs at a time |
 
 - The project rows in `signoff/vindsm.toml` now run longest first: the power-up row, the
   quantizer, OTA1 noise and offset, the hot-bcs rows, the comparator, the clock rows.
