@@ -51,7 +51,12 @@ def write_configuration():
     config = (ROOT / "signoff/vindsm.toml").read_text()
     config = config.replace('include = "signoff/vindsm.limits.toml"',
                             'include = "build/crossings/vindsm.limits.toml"')
-    (FOLDER / "vindsm.toml").write_text(config)
+
+    # Drop the rows that move a corner's temperature. With --corner they would rerun every crossing
+    # at their own temperature, which is no crossing at all.
+    blocks = config.split("\n[[")
+    kept = [block for block in blocks if not (block.startswith("spec]]") and "\nat = {temp" in block)]
+    (FOLDER / "vindsm.toml").write_text("\n[[".join(kept))
 
 
 def main():

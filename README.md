@@ -47,7 +47,7 @@ quantization noise.
 | `tgate` | `design/tgate.sp` | CMOS transmission gate |
 | `clockgen` | `design/clockgen.sp` | Phase buffers, delayed phases, comparator clock |
 | `dacdrv` | `design/dacdrv.sp` | DAC element driver, break-before-make |
-| `bias` | `design/bias.sp` | Beta multiplier on rppd with start-up |
+| `bias` | `design/bias.sp` | Beta multiplier on rsil with start-up |
 | `vindsm` | `design/vindsm.sp` | Top level with the d_cosim instance of `rtl/dwa.sv` |
 
 ## Ports
@@ -68,6 +68,10 @@ ef4855f, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
 `signoff/vindsm.toml` (SIGNOFF OPEN: every row measured is met, and what is open stands in
 `signoff/pending`). Only SIGNOFF PASS is signed off; with the model and the logic flow still to
 come, the modulator's run ends SIGNOFF OPEN at best.
+
+That run had the bias on rppd. The bias has since moved to rsil, so the figures below are those of
+the rppd bias until the next whole CI run. The single-bench and `mod_dc` figures on the rsil bias
+(extracted OTA1) are in `doc/notes/ota1-settling-cold-wcs.md`.
 
 Source: "extracted" means OTA1 as drawn (`layout/ota1.py`), extracted by the sign-off with its
 wiring capacitance, and every other block from its schematic; every bench that holds OTA1 runs it
@@ -132,8 +136,11 @@ The project's own rows, from the same run:
 corner: the largest x1 over the four corners and five levels is 0.290 V (tt), 0.274 V (ss_cold),
 0.273 V (ff_cold) and 0.253 V (ss_hot). `doc/notes/integrator1-kick.md` gives the levels between
 the five. Beyond the four corners of CI, `doc/notes/crossings.md` records each block's shortest
-bench at three crossings of the supply, temperature and passive ranges; the two that failed there
-stand in `signoff/pending`.
+bench at three crossings of the supply, temperature and passive ranges. The crossing of ss, 1.08 V,
+-40 C and wcs passives, where OTA1 once settled in 107.6 ns, is now held by two rows of the project,
+`ota1_settling_cold_wcs` and `bias_startup_cold_wcs`, which the CI run above predates
+(`doc/notes/ota1-settling-cold-wcs.md`). At ff, 1.32 V, -40 C with wcs passives `bias_startup` stops on 'timestep
+too small' with the rsil bias, and that item stands in `signoff/pending`.
 
 ## Quick start
 
@@ -216,15 +223,16 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 145 minutes in the run of commit
-ef4855f on 2026-12-24, of which the modulator's spec check took 8018 s and its faults check
-626 s. That is over the 60 minutes that CI should stay under, and far over the 30 it aims at: the
-20 `mod_dc` runs and 2 `mod_peak` runs of 144 clocks each took 25 to 33 minutes a run, eight at a
-time, and the two `mod_powerup` runs 27 minutes. At tt a clock cost 10.6 s of transient analysis
-(1530 s for 144 clocks at 0 V), three times the 3.4 to 3.5 CPU s of the run of commit cc0589a
-(29 minutes in all), with the chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1
-(`doc/notes/modulator-timestep-trtol.md`);
-`doc/notes/modulator-run-time.md` gives that measurement and why the decks run 16 + 128 clocks.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 7029 s (117 minutes) on
+commit 7704bc3, under the 120 minutes that CI may take but twice the 60 it should stay under and
+four times the 30 it aims at. The run of commit ef4855f, before four block benches took longer
+internal steps, took 145 minutes. The 20 `mod_dc` runs and 2 `mod_peak` runs of 144 clocks each take 25 to 33
+minutes a run, eight at a time, and the two `mod_powerup` runs 27 minutes: about 40,000 of some
+50,000 CPU s. At tt a clock costs 10.6 s of transient analysis (1530 s for 144 clocks at 0 V),
+three times the 3.4 to 3.5 CPU s of the run of commit cc0589a (29 minutes in all), with the
+chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1 (`doc/notes/modulator-timestep-trtol.md`).
+`doc/notes/ci-run-time.md` records the attempts to shorten CI and why it stays open, and
+`doc/notes/modulator-run-time.md` why the decks run 16 + 128 clocks.
 
 ## Layout of the repository
 

@@ -46,8 +46,9 @@ The last two runs to start, the two `mod_powerup` runs, began at 6351 s and held
   | `ota1_gain`, tt | 71.7565 dB | 71.7565 dB | |
   | `quant_levels`, tt | thresholds -0.4125, 0.0025, 0.4125 V; top plate 1.7 mV | the same thresholds; top plate 2.0 mV | 346 s alone; the CI run took 508 s, eight runs at a time |
 
-- The project rows in `signoff/vindsm.toml` now run longest first: the power-up row, the
-  quantizer, OTA1 noise and offset, the hot-bcs rows, the comparator, the clock rows.
+- The project rows in `signoff/vindsm.toml` now run longest first: the power-up row, the rows of
+  the 105 C and -40 C crossings (each with a 100 us bias ramp), the quantizer, OTA1 noise and
+  offset, the comparator, the clock rows.
 
 ## Tried for the whole-modulator runs, and not kept
 
@@ -61,7 +62,7 @@ one ngspice thread a run, in work folders, on 2026-12-24:
 | trtol 2 and trtol 3 | trtol 2 stopped at ff_cold 0 V at 6.35 us; trtol 3 not run to the end |
 | trtol 1 with chgtol 1e-13 (2.2 times fewer time points in 13 clocks) | 2 of 8 stopped (ss_hot -0.21 V, tt -0.21 V) |
 | trtol 7 with itl4=5 | stopped at the same time points as before |
-| trapezoidal integration at trtol 1, 13 clocks | 17% faster; not run longer |
+| trapezoidal integration at trtol 1, 13 clocks | 17% faster; run longer below |
 
 Every setting that lets the step grow at the clock edges brings the stops back. Reading ngspice's
 OSDI load code: an OSDI device is evaluated at the last Newton iterate (`CKTrhsOld`) also when a
@@ -71,9 +72,42 @@ a measurement. The whole-modulator decks keep trtol 1 and the default chgtol.
 
 signoff already runs ngspice with one thread (its `.spiceinit` sets `num_threads=1`).
 
+## Trapezoidal integration at trtol 1, and a shorter settling
+
+The CI run decks of commit ef4855f at ff_cold, ss_cold and ss_hot (15 `mod_dc` runs) were run
+again with `method=trap` added to the options of the control section and trtol 1 kept, five at a
+time beside three other ngspice runs, on 2026-12-24. None stopped. The tt and `mod_peak` decks were
+not run.
+
+| Corner | Transient time, gear (CI) | Transient time, trap | Time points, gear | Time points, trap |
+|---|---|---|---|---|
+| ff_cold | 1858 to 1953 s | 1562 to 1666 s | 125,976 | 91,503 |
+| ss_cold | 1501 to 1651 s | 1439 to 1503 s | 114,149 | 79,663 |
+| ss_hot | 1528 to 1620 s | 1525 to 1605 s | 107,339 | 78,141 |
+
+Trap takes about 30% fewer time points but more Newton iterations each, so the 15 runs took 8% less
+time in all. Its code streams part from gear's within a few clocks, because the loop's limit cycle at
+a DC input follows whichever path small numerical differences start. The tracking errors moved by at
+most 0.016 %FS, one step of the window's resolution, and the swings moved either way, most at
+ff_cold and -0.21 V: 0.259 V with gear and 0.309 V with trap for integrator 1, 0.217 V and 0.277 V
+for integrator 2. The 128-clock swing of a DC level is therefore one sample of a chaotic path, and a
+second valid path can lie 0.05 V higher. The worst trap figure keeps 23% margin to the 0.4 V limit.
+Trap was not kept: 8% does not bring CI near 60 minutes, and gear has the longer record on this
+circuit.
+
+Taking the 128-clock window 8 clocks earlier (8 settling clocks, 136 in a run) was checked on the 22
+CI records of ef4855f. It lowered the integrator 1 swing at three levels (ss_hot -0.21 V: 0.2515 to
+0.2469 V), so it would ease the swing rows, and was not kept.
+
 ## Still open
 
-With the fixes above the spec check is projected at about 6,500 to 6,700 s (a list schedule of the
-CI run's durations, eight at a time), plus 626 s of faults: about 2 hours, at the CI limit and
-twice the 60 minutes. The whole-modulator runs are 40,000 of the remaining 50,000 CPU s. Not yet
-run as a whole CI. The `ci-time` row in `signoff/pending` holds it.
+The CI of commit 7704bc3, with the block-bench steps and the order above, passed in 7029 s, under
+the 7200 s that CI may take and twice the 60 minutes it should stay under. The whole-modulator runs
+are fixed by the locked rows (five DC levels at four corners, two peak levels at tt) and by the
+power-up row at two corners: 24 runs of 112 to 144 clocks, about 40,000 CPU s, so at least 83
+minutes on 8 cores for them alone. CI under 60 minutes needs about 4 CPU s a whole-modulator clock,
+near the 3.4 to 3.5 s that the unchopped schematic OTA1 took at trtol 7, against 10 to 13.5 s now.
+The kit's PSP103 Verilog-A source calls no `$limit`, so its Newton iterates get no voltage limiting,
+which fits the stops at longer steps but was not measured inside the simulator. Three attempts are
+recorded above (the block-bench steps and order, five looser time-step settings, trapezoidal
+integration). The `ci-time` row in `signoff/pending` holds the item, with 7029 s as its best figure.
