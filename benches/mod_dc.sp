@@ -6,9 +6,9 @@ vindsm whole modulator at a DC input
 
 .param vin=0
 .param period=195.3125n
-* 16 settling + 128 measured clocks: SETTLE_CLOCKS + WINDOW_CLOCKS of benches/mod_post.py,
-* which fails a run that is shorter
-.param clocks=144
+* 12 settling clocks and 64 measured steps of integrator 1 need SETTLE_CLOCKS + WINDOW_CLOCKS + 1
+* phase 1 edges (benches/mod_post.py, which fails a run that is shorter); the run holds one more
+.param clocks=77
 .csparam stop={(clocks + 1) * period}
 
 * supply and references

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE = 0.6
-SETTLE_CLOCKS = 16
-WINDOW_CLOCKS = 128
+SETTLE_CLOCKS = 12
+WINDOW_CLOCKS = 64
 SAMPLE_DELAY = 50e-9
 INTEGRATOR_GAIN = 0.5
 STEP_TOLERANCE = 0.05
@@ -125,24 +125,43 @@ def dac_errors(steps, codes, target):
     return int(np.count_nonzero(np.abs(np.diff(steps) - expected) > STEP_TOLERANCE))
 
 
+def loop_estimate(codes, steps):
+    """DC input that the loop equation gives over a window: the mean of the codes plus the residual
+    of integrator 1 over the window.
+
+    Integrator 1 follows x1[n+1] = x1[n] + a1 (u - v[n]) + e[n], where e holds every error of the
+    circuit, so mean(v) + (x1[end] - x1[start]) / (a1 N) = u + mean(e) / a1 exactly: the value that
+    the mean code reaches over an unbounded record. steps holds N + 1 samples of x1 (integrator_steps)
+    and codes the N codes registered at the ends of the N steps between them, as in dac_errors.
+    """
+    codes = np.asarray(codes)
+    steps = np.asarray(steps)
+    if len(steps) != len(codes) + 1:
+        raise PostError("the loop estimate needs one integrator sample more than codes")
+    return float(np.mean(code_volts(codes)) + (steps[-1] - steps[0]) / (INTEGRATOR_GAIN * len(codes)))
+
+
 def figures(table):
+    """Figures over WINDOW_CLOCKS steps of integrator 1 after SETTLE_CLOCKS clocks: the step from
+    phase 1 edge SETTLE_CLOCKS + n to the next carries the code registered at the later edge."""
     edges, codes = sample_codes(table)
-    needed = SETTLE_CLOCKS + WINDOW_CLOCKS
+    needed = SETTLE_CLOCKS + WINDOW_CLOCKS + 1
     if len(codes) < needed or len(edges) < needed:
         raise PostError(f"only {len(codes)} clocks were simulated, {needed} are needed")
-    window = codes[SETTLE_CLOCKS:needed]
-    mean = triangular_mean(code_volts(window))
+    window = codes[SETTLE_CLOCKS + 1:needed]
+    steps = integrator_steps(table, edges[SETTLE_CLOCKS:needed])
+    estimate = loop_estimate(window, steps)
     target = float(np.median(table["vin_set"]))
     time = table["time"]
     measured = (time >= edges[SETTLE_CLOCKS]) & (time <= edges[needed - 1])
     swing1 = float(np.max(np.abs(table["x1p"] - table["x1n"])[measured]))
     swing2 = float(np.max(np.abs(table["x2p"] - table["x2n"])[measured]))
     power = average_power(table, edges[SETTLE_CLOCKS], edges[needed - 1])
-    steps = integrator_steps(table, edges[SETTLE_CLOCKS:needed])
     return {
-        "mean_code_v": mean,
+        "mean_code_v": float(np.mean(code_volts(window))),
         "mean_code": float(np.mean(window)),
-        "track_err_pct": abs(mean - target) / FULL_SCALE * 100,
+        "dc_estimate_v": estimate,
+        "track_err_pct": abs(estimate - target) / FULL_SCALE * 100,
         "swing1_v": swing1,
         "swing2_v": swing2,
         "power_mw": power * 1e3,

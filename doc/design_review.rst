@@ -33,8 +33,9 @@ results table.
    * - 2
      - At about 2.6 s of ngspice time per clock, one long whole-modulator run did not fit CI.
      - Serious
-     - Each DC level is its own run of 16 + 128 clocks, spread over the cores, at reltol 1e-3 with
-       KLU, and circuit faults aim at block benches. One clock was timed at tt: 3.6 CPU s alone,
+     - Each DC level is its own run of 12 + 64 clocks (16 + 128 until the chopper-stabilised OTA1
+       tripled the time a clock), spread over the cores, at reltol 1e-3 with KLU, and circuit
+       faults aim at block benches. One clock was timed at tt: 3.6 CPU s alone,
        4.6 to 4.8 s and 3.4 to 3.5 s with 8 runs at once in two CI runs.
      - The per-clock time in ``doc/notes/modulator-run-time.md`` and the CI time in the README.
    * - 3

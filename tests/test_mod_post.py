@@ -67,7 +67,7 @@ def test_sign_of_error(tmp_path):
 
 
 def test_settling_clocks_left_out(tmp_path):
-    print("the 32 settling clocks hold code 0 and must not enter the mean")
+    print("the settling clocks hold code 0 and must not enter the mean")
     result = mod_post.figures(mod_post.read_table(write(tmp_path, record(stream([3], settle_code=0), vin=0.6))))
     assert result["mean_code_v"] == pytest.approx(0.6, abs=1e-9)
 
@@ -183,9 +183,11 @@ def test_repeated_time_keeps_later_row(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    print("a run shorter than 160 clocks is an error")
+    needed = mod_post.SETTLE_CLOCKS + mod_post.WINDOW_CLOCKS + 1
+    print(f"a run shorter than the {needed} clocks that the window needs is an error")
     with pytest.raises(mod_post.PostError, match="clocks"):
-        mod_post.figures(mod_post.read_table(write(tmp_path, record(stream([2], clocks=120)))))
+        # record() ends 0.9 of a clock after its last code, which holds one more phase 1 edge
+        mod_post.figures(mod_post.read_table(write(tmp_path, record(stream([2], clocks=needed - 2)))))
 
 
 def test_undecided_code_fails(tmp_path):
@@ -196,11 +198,12 @@ def test_undecided_code_fails(tmp_path):
         mod_post.figures(mod_post.read_table(write(tmp_path, data)))
 
 
-def loop_x1(codes, vin, wrong_clock=None):
-    """Integrator 1 output that steps by 0.5 (u - v) in phase 2 of every clock, as the loop does."""
+def loop_x1(codes, vin, wrong_clock=None, error=0.0):
+    """Integrator 1 output that steps by 0.5 (u - v) + error in phase 2 of every clock, as the loop
+    does with a circuit error of error volts a step."""
     levels = [0.0]
     for n in range(len(codes) - 1):
-        step = 0.5 * (vin - mod_post.code_volts(codes[n + 1]))
+        step = 0.5 * (vin - mod_post.code_volts(codes[n + 1])) + error
         levels.append(levels[-1] + step + (0.3 if n == wrong_clock else 0.0))
     levels = np.array(levels)
 
@@ -220,7 +223,7 @@ def test_consistent_steps_count_no_dac_error(tmp_path):
 def test_one_wrong_step_is_counted(tmp_path):
     print("one integrator step that does not follow its code counts one DAC error")
     codes = stream([2, 1, 2, 3])
-    data = record(codes, vin=0.2, x1=loop_x1(codes, 0.2, wrong_clock=100))
+    data = record(codes, vin=0.2, x1=loop_x1(codes, 0.2, wrong_clock=mod_post.SETTLE_CLOCKS + 20))
     assert mod_post.figures(mod_post.read_table(write(tmp_path, data)))["dac_errors"] == 1
 
 
@@ -231,3 +234,42 @@ def test_main_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     for name in ("track_err_pct", "swing1_v", "swing2_v", "power_mw", "dac_errors"):
         assert f"{name} = " in out
+
+
+def ideal_loop_codes(vin, clocks=120):
+    """Codes of the ideal loop of the architecture (a1 = a2 = 0.5, k1 = 2, k2 = 1.4), registered one
+    clock after the quantizer input that sets them, as the logic does."""
+    x1 = x2 = 0.0
+    codes = [0]
+    for _ in range(clocks - 1):
+        y = vin + 2 * x1 + 1.4 * x2
+        code = int(np.searchsorted([-0.4, 0.0, 0.4], y))
+        x1, x2 = x1 + 0.5 * (vin - mod_post.code_volts(code)), x2 + 0.5 * x1
+        codes.append(code)
+    return codes
+
+
+def test_loop_estimate_recovers_input(tmp_path):
+    print("at -0.21 V the ideal loop's window mean misses the input; the loop estimate does not")
+    codes = ideal_loop_codes(-0.21)
+    data = record(codes, vin=-0.21, x1=loop_x1(codes, -0.21))
+    result = mod_post.figures(mod_post.read_table(write(tmp_path, data)))
+    assert abs(result["mean_code_v"] + 0.21) > 1e-3
+    assert result["dc_estimate_v"] == pytest.approx(-0.21, abs=1e-9)
+    assert result["track_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("error", [1.5e-3, -1.5e-3])
+def test_loop_estimate_sees_step_error(tmp_path, error):
+    print(f"an integrator error of {error} V a step reads as {error / 0.5} V at the input, 0.5 %FS")
+    codes = ideal_loop_codes(0.18)
+    data = record(codes, vin=0.18, x1=loop_x1(codes, 0.18, error=error))
+    result = mod_post.figures(mod_post.read_table(write(tmp_path, data)))
+    assert result["dc_estimate_v"] == pytest.approx(0.18 + error / 0.5, abs=1e-9)
+    assert result["track_err_pct"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_loop_estimate_needs_one_more_sample():
+    print("codes and integrator samples that do not pair are an error")
+    with pytest.raises(mod_post.PostError, match="one integrator sample"):
+        mod_post.loop_estimate([1, 2, 3], [0.0, 0.1, 0.2])

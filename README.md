@@ -208,13 +208,15 @@ sg13_lv subcircuits compute as, ad, ps and pd from w and ng. For w = 10 um, ng =
 latch inputs) the expanded netlist carries ad = 1.90 pm2, as = 2.65 pm2, pd = 11.5 um and
 ps = 17.1 um, read from ngspice's substituted device line at tt.
 
-The whole-modulator benches (`mod_dc`, `mod_peak`) run the complete circuit for 16 settling clocks
-and 128 measured clocks. `benches/mod_post.py` takes the output code 50 ns after each rising edge of
-phase 1, weights the 128 measured codes with a triangular window, and reports the mean code, its
-error against the input in % of full scale, the largest differential output of each integrator over
-the measured clocks, and the mean power delivered by vdd, refp and refn. The decks keep XSPICE's
-truncation-error tolerance (trtol 1): with trtol 7 a Newton step ran away 0.5 to 1.5 ns after a
-clock edge in 8 of 20 runs (`doc/notes/modulator-timestep-trtol.md`).
+The whole-modulator benches (`mod_dc`, `mod_peak`) run the complete circuit for 12 settling clocks
+and 64 measured clocks. `benches/mod_post.py` takes the output code 50 ns after each rising edge of
+phase 1 and integrator 1's output at the end of each phase 2, and reports the DC value that the loop
+equation gives over the 64 steps (the mean code plus integrator 1's residual over the window divided
+by a1 = 0.5, which is what the mean code reaches over an unbounded record), its error against the
+input in % of full scale, the largest differential output of each integrator over the measured
+clocks, and the mean power delivered by vdd, refp and refn (`doc/notes/modulator-run-time.md`).
+The decks keep XSPICE's truncation-error tolerance (trtol 1): with trtol 7 a Newton step ran away
+0.5 to 1.5 ns after a clock edge in 8 of 20 runs (`doc/notes/modulator-timestep-trtol.md`).
 
 `mod_powerup` ramps vdd from zero in 1 us with the clocks running, the references, the input and the
 clock and reset drivers following the supply, and releases the logic reset 10 us after the ramp.
