@@ -64,14 +64,10 @@ quantization noise.
 ## Results
 
 All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-24, commit
-ef4855f, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
+c52c798, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
 `signoff/vindsm.toml` (SIGNOFF OPEN: every row measured is met, and what is open stands in
 `signoff/pending`). Only SIGNOFF PASS is signed off; with the model and the logic flow still to
 come, the modulator's run ends SIGNOFF OPEN at best.
-
-That run had the bias on rppd. The bias has since moved to rsil, so the figures below are those of
-the rppd bias until the next whole CI run. The single-bench and `mod_dc` figures on the rsil bias
-(extracted OTA1) are in `doc/notes/ota1-settling-cold-wcs.md`.
 
 Source: "extracted" means OTA1 as drawn (`layout/ota1.py`), extracted by the sign-off with its
 wiring capacitance, and every other block from its schematic; every bench that holds OTA1 runs it
@@ -81,19 +77,19 @@ runs, and the next column names where it fell.
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
-| ota1_settling | <= 70 ns | 68.5 ns | extracted | ss_cold | met, 1.5 ns margin |
-| ota1_phase_margin | >= 60 deg | 86.9 deg | extracted | ff_cold | met |
-| ota1_cm_phase_margin | >= 45 deg | 87.6 deg | extracted | ff_cold | met |
-| ota1_dc_gain | >= 55 dB | 59.0 dB | extracted | ss_hot | met |
-| ota1_psrr | >= 50 dB | 79.6 dB | extracted, 30 mismatch samples | tt, sample 11 | met |
-| ota2_phase_margin | >= 60 deg | 82.8 deg | schematic, worse of both phase networks | ff_cold | met |
-| ota2_cm_phase_margin | >= 45 deg | 81.1 deg | schematic | tt | met |
-| bias_startup | <= 10 us | 4.46 us | extracted (OTA branches as load) | ss_cold | met |
-| dc_tracking | <= 0.5 %FS | 0.208 %FS | extracted, whole modulator | ss_cold, vin = -0.21 V | met |
-| int1_swing | <= 0.4 V | 0.290 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.11 V margin |
-| int2_swing | <= 0.4 V | 0.244 V | extracted, whole modulator | tt, vin = -0.21 V | met |
-| peak_tracking | <= 0.5 %FS | 0.167 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
-| power | <= 0.6 mW | 0.273 mW | extracted, whole modulator | tt, vin = 0 | met |
+| ota1_settling | <= 70 ns | 58.5 ns | extracted | ss_hot | met |
+| ota1_phase_margin | >= 60 deg | 87.2 deg | extracted | ff_cold | met |
+| ota1_cm_phase_margin | >= 45 deg | 87.7 deg | extracted | ff_cold | met |
+| ota1_dc_gain | >= 55 dB | 61.8 dB | extracted | ss_hot | met |
+| ota1_psrr | >= 50 dB | 78.6 dB | extracted, 30 mismatch samples | tt, sample 11 | met |
+| ota2_phase_margin | >= 60 deg | 77.2 deg | schematic, worse of both phase networks | ss_cold | met |
+| ota2_cm_phase_margin | >= 45 deg | 81.0 deg | schematic | ss_hot | met |
+| bias_startup | <= 10 us | 4.26 us | extracted (OTA branches as load) | ss_cold | met |
+| dc_tracking | <= 0.5 %FS | 0.186 %FS | extracted, whole modulator | ss_cold, vin = -0.3 V | met |
+| int1_swing | <= 0.4 V | 0.289 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.11 V margin |
+| int2_swing | <= 0.4 V | 0.243 V | extracted, whole modulator | tt, vin = -0.21 V | met |
+| peak_tracking | <= 0.5 %FS | 0.159 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
+| power | <= 0.6 mW | 0.296 mW | extracted, whole modulator | tt, vin = 0 | met |
 | sndr | >= 78 dB | none | model, not built | | pending |
 | overload_free | >= -3 dBFS | none | model, not built | | pending |
 | sndr_ripple (stretch) | >= 74 dB | none | model, not built | | pending (key `sndr-ripple`) |
@@ -106,17 +102,19 @@ runs, and the next column names where it fell.
 
 The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation, LVS with 73
 devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked DC-gain row at
-59.0 dB (ss_hot, extracted).
+61.8 dB (ss_hot, extracted).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
 | ota1_noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
-| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.163 %FS | extracted, 30 fixed-seed samples | tt | met |
-| ota1_dc_gain_hot_bcs | >= 55 dB | 56.1 dB | extracted | ss, 1.08 V, 105 C, bcs | met |
-| ota1_settling_hot_bcs | <= 70 ns | 36.0 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
-| bias_startup_hot_bcs | <= 10 us | 2.21 us | extracted (OTA branches as load) | ss, 1.08 V, 105 C, bcs | met |
+| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.171 %FS | extracted, 30 fixed-seed samples | tt | met |
+| ota1_dc_gain_hot_bcs | >= 55 dB | 58.2 dB | extracted | ss, 1.08 V, 105 C, bcs | met |
+| ota1_settling_hot_bcs | <= 70 ns | 40.5 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
+| bias_startup_hot_bcs | <= 10 us | 2.27 us | extracted (OTA branches as load) | ss, 1.08 V, 105 C, bcs | met |
+| ota1_settling_cold_wcs | <= 70 ns | 61.7 ns | extracted | ss, 1.08 V, -40 C, wcs | met |
+| bias_startup_cold_wcs | <= 10 us | 4.41 us | extracted (OTA branches as load) | ss, 1.08 V, -40 C, wcs | met |
 | powerup_clocks | <= 20 clocks | 1 | extracted, whole modulator | tt and ss_cold | met |
 | dac_code_agreement | 0 clocks | 0 | extracted, whole modulator, 20 runs | all | met |
 | comparator_decision | <= 3 ns at 1 mV | 2.31 ns | schematic | ss_hot | met |
@@ -133,14 +131,16 @@ The project's own rows, from the same run:
 | quantizer_top_plate | >= -0.1 V | -0.030 V | schematic | ff_cold | met |
 
 `int1_swing` has at least the 10% margin that review finding FC-5 asked for (0.36 V) at every
-corner: the largest x1 over the four corners and five levels is 0.290 V (tt), 0.274 V (ss_cold),
-0.273 V (ff_cold) and 0.253 V (ss_hot). `doc/notes/integrator1-kick.md` gives the levels between
-the five. Beyond the four corners of CI, `doc/notes/crossings.md` records each block's shortest
-bench at three crossings of the supply, temperature and passive ranges. The crossing of ss, 1.08 V,
--40 C and wcs passives, where OTA1 once settled in 107.6 ns, is now held by two rows of the project,
-`ota1_settling_cold_wcs` and `bias_startup_cold_wcs`, which the CI run above predates
-(`doc/notes/ota1-settling-cold-wcs.md`). At ff, 1.32 V, -40 C with wcs passives `bias_startup` stops on 'timestep
-too small' with the rsil bias, and that item stands in `signoff/pending`.
+corner: the largest x1 over the five levels is 0.289 V (tt), 0.243 V (ss_cold), 0.272 V (ff_cold)
+and 0.258 V (ss_hot), taken over 64 measured clocks a level (`doc/notes/modulator-run-time.md` on
+what the shorter window gives up; the CI run of commit ef4855f, over 128 clocks, gave 0.290 V at tt).
+`doc/notes/integrator1-kick.md` gives the levels between the five. Beyond the four corners of CI,
+`doc/notes/crossings.md` records each block's shortest bench at three crossings of the supply,
+temperature and passive ranges. The crossing of ss, 1.08 V, -40 C and wcs passives, where OTA1
+once settled in 107.6 ns, is held by two rows of the project, `ota1_settling_cold_wcs` and
+`bias_startup_cold_wcs` (`doc/notes/ota1-settling-cold-wcs.md`). At ff, 1.32 V, -40 C with wcs
+passives `bias_startup` stops on 'timestep too small' with the rsil bias, and that item stands in
+`signoff/pending`.
 
 ## Quick start
 
@@ -225,16 +225,15 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 7029 s (117 minutes) on
-commit 7704bc3, under the 120 minutes that CI may take but twice the 60 it should stay under and
-four times the 30 it aims at. The run of commit ef4855f, before four block benches took longer
-internal steps, took 145 minutes. The 20 `mod_dc` runs and 2 `mod_peak` runs of 144 clocks each take 25 to 33
-minutes a run, eight at a time, and the two `mod_powerup` runs 27 minutes: about 40,000 of some
-50,000 CPU s. At tt a clock costs 10.6 s of transient analysis (1530 s for 144 clocks at 0 V),
-three times the 3.4 to 3.5 CPU s of the run of commit cc0589a (29 minutes in all), with the
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 90 minutes (5424 s) on
+commit c52c798, on 2026-12-24: under the 120 minutes that CI may take, but over the 60 it should
+stay under and three times the 30 it aims at. The modulator's spec check took about 75 minutes and
+its faults check 629 s. The 20 `mod_dc` runs and 2 `mod_peak` runs of 78 clocks took 913 to 1228 s
+of transient analysis each, eight runs at a time, and the two `mod_powerup` runs 1611 and 1707 s:
+about 26,500 of some 37,600 CPU s. A whole-modulator clock costs 12 to 16 CPU s with the
 chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1 (`doc/notes/modulator-timestep-trtol.md`).
 `doc/notes/ci-run-time.md` records the attempts to shorten CI and why it stays open, and
-`doc/notes/modulator-run-time.md` why the decks run 16 + 128 clocks.
+`doc/notes/modulator-run-time.md` why the decks run 12 + 64 clocks.
 
 ## Layout of the repository
 

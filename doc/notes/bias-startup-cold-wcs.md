@@ -48,6 +48,6 @@ a stop there fails a row.
 temp=-40` at commit 7704bc3, the same command with and without `--schematic` on an export of commit
 6058c43, and `benches/crossings.py bias_startup` at 7704bc3 for the ff crossings. The figures with
 the rsil bias come from `signoff sim signoff/vindsm.toml ota1_settle ota1_gain ota1_loop ota1_noise
-bias_startup` on commit 9f60459, and the ff_wcs stop from `benches/crossings.py bias_startup` on
-commit c072802 and a rerun of its deck with more nodes saved. OTA1 is extracted unless the table says otherwise, and the other
-blocks are schematics.*
+bias_startup` on working commit 9f60459, and the ff_wcs stop from `benches/crossings.py
+bias_startup` on working commit c072802 and a rerun of its deck with more nodes saved. OTA1 is extracted unless the table says otherwise, and the other
+blocks are schematics. Working commits named here did not land; their circuits and benches are those of commit 4ae77e1.*

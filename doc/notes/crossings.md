@@ -27,7 +27,8 @@ each crossing at 105 C or -40 C. OTA1 is its extracted layout in these runs, as 
 | dacdrv_timing | dac_overlap | 0 ns | all | at most 0 ns | met |
 | chop_timing | chopper rows | 0 ns overlap, 390.6 ns, 1.54 ns delay | ss_cold_wcs | as in CI | met |
 
-The bias degenerates on rsil since commit a3558d8, and every bench that holds the bias was run
+The bias degenerates on rsil since commit 4ae77e1 (first made in working commit a3558d8, which did
+not land), and every bench that holds the bias was run
 again then. The settling time at `ss_cold_wcs` fell from 107.6 ns to 61.7 ns, and the gain at
 `ff_hot_low`, which had 0.04 dB of margin on the rppd bias, rose from 55.04 dB to 59.2 dB because
 the bias gives less current there (`ota1-settling-cold-wcs.md`). The start-up stop that the first
@@ -40,5 +41,5 @@ The other benches hold no bias, so their figures are those of the first record.
 
 *Source: OTA1 extracted, the other blocks from their schematics. The OTA, bias and OTA2 rows come
 from `benches/crossings.py ota1_settle ota1_gain ota1_loop ota1_noise ota2_loop bias_startup` on
-commit c072802, 2026-12-24. The comparator, quantizer, clock, DAC driver and divider rows come from
-`make crossings` on commits 535c327 and 6058c43, 2026-12-23 and 2026-12-24.*
+working commit c072802, 2026-12-24. The comparator, quantizer, clock, DAC driver and divider rows come from
+`make crossings` on commits 535c327 and 6058c43, 2026-12-23 and 2026-12-24. Working commits named here did not land; their circuits and benches are those of commit 4ae77e1.*

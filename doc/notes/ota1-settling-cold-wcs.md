@@ -65,8 +65,8 @@ waveforms come from `signoff sim signoff/vindsm.toml ota1_settle --corner ss_hot
 commit 7704bc3, and from reruns of that run's deck with more nodes saved and with R1 at 48 um and
 40 um. The ibias1 values come from the operating point of the `bias_startup` deck of the same runs,
 with each bias netlist, at each corner. The figures after the fix come from `signoff sim
-signoff/vindsm.toml ota1_settle ota1_gain ota1_loop ota1_noise bias_startup` on commit 9f60459,
-`signoff sim signoff/vindsm.toml ota2_loop` on commit dd65c93 gave the OTA2 margins, and the
+signoff/vindsm.toml ota1_settle ota1_gain ota1_loop ota1_noise bias_startup` on working commit 9f60459,
+`signoff sim signoff/vindsm.toml ota2_loop` on working commit dd65c93 gave the OTA2 margins, and the
 46.2 ns at ss_hot comes from a rerun of the ss_hot deck with the rppd bias, and the modulator's
-power at ss_cold and ff_cold from `mod_dc` on commit a3558d8's bias (extracted OTA1). The 33.3 dB comes
-from a rerun of the `ota1_gain` deck at ff, 1.08 V, 105 C with R1 at 48 um of rppd.*
+power at ss_cold and ff_cold from `mod_dc` on working commit a3558d8's bias (extracted OTA1). The 33.3 dB comes
+from a rerun of the `ota1_gain` deck at ff, 1.08 V, 105 C with R1 at 48 um of rppd. Working commits named here did not land; their circuits and benches are those of commit 4ae77e1.*
