@@ -91,13 +91,16 @@ foreach ramp 1 100
   alterparam tramp = {$ramp}u
   reset
   * Take 40 or 10 print steps a clock, so one clock is a whole number of steps
-  * Internal steps stay under 5 ns. With 20 ns the 100 us ramp of a core left in its zero-current
-  * state (the planted fault) stopped on 'timestep too small' at ss_cold.
+  * Internal steps stay under 5 ns on the 1 us ramp and under 2 ns on the 100 us ramp. With 20 ns
+  * the 100 us ramp of a core left in its zero-current state (the planted fault) stopped on
+  * 'timestep too small' at ss_cold; with 5 ns the live rsil bias stopped so at 30.0 us of the
+  * 100 us ramp at ff, 1.32 V, -40 C with wcs passives, and with 2 ns it ran through
+  * (doc/notes/bias-startup-cold-wcs.md).
   if $ramp = 1
     tran 4.8828125n 21u 0 5n uic
     set steps = 40
   else
-    tran 19.53125n 120u 0 5n uic
+    tran 19.53125n 120u 0 2n uic
     set steps = 10
   end
 

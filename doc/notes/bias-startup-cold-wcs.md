@@ -34,8 +34,33 @@ the pull-down is off, ibias1 carries 1.50 uA and rises with the supply, and OTA1
 0.14 V. Over the last microsecond before the stop no saved node moved faster than 0.43 mV/us
 (xota1.cmfb), and the simulator was taking its largest allowed step of 5 ns. The clock phases there
 swing only to the 0.396 V supply. The stop is therefore taken for an artefact of the simulator, which
-was not shown inside ngspice. It is not mended, because a change of tolerances would not be a change
-of the circuit, and it stands in `signoff/pending`.
+was not shown inside ngspice.
+
+### Three settings tried (2026-12-24)
+
+The deck that `signoff sim build/crossings/vindsm.toml bias_startup --corner ff_wcs` wrote on commit
+0c0aa9d stopped as before (30.0153 us, time step 6.25e-21 s, node xbias.vn). Copies of it were run
+with one change each, one ngspice thread a run, the circuit unchanged:
+
+| Change in the deck | 100 us ramp |
+|---|---|
+| 1 TOhm from every node to ground through the transients (`rshunt=1e12`, as the modulator decks) | stopped at 30.0153 us, the same time point |
+| trtol 1 in place of the default 7 through the transients | stopped at 30.0153 us, the same time point |
+| internal step of the 100 us ramp held under 2 ns in place of 5 ns | ran through: start-up in 2.79 us, ibias1 settled at 11.08 uA |
+
+The first two stop at the same time point to the digits printed, so neither the node shunts nor
+the truncation tolerance bear on it: the stop follows the sequence of time points that the 5 ns
+ceiling gives, which fits a Newton step that runs away from one predicted point rather than a
+change in the circuit. The run with the 2 ns ceiling took about 12 minutes, where a `bias_startup` run
+of the CI of commit c52c798 took 9.4 minutes on average (about 1,700 CPU s more over the six
+`bias_startup` runs and four fault runs of a CI run).
+
+## Fix
+
+`benches/bias_startup.sp` holds the internal step of the 100 us ramp under 2 ns (the 1 us ramp keeps
+5 ns). The crossing is not a row: a row's `at` sets deck parameters and not the process or passive
+corner, and no corner of the sign-off has ff transistors with wcs passives, so the figure above
+stands in `doc/notes/crossings.md`.
 
 ## Current state
 
