@@ -63,8 +63,8 @@ quantization noise.
 
 ## Results
 
-All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-24, commit
-c52c798, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
+All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-25, commit
+cba9d20, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
 `signoff/vindsm.toml` (SIGNOFF OPEN: every row measured is met, and what is open stands in
 `signoff/pending`). Only SIGNOFF PASS is signed off; with the model and the logic flow still to
 come, the modulator's run ends SIGNOFF OPEN at best.
@@ -226,9 +226,11 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 90 minutes (5424 s) on
-commit c52c798, on 2026-12-24: under the 120 minutes that CI may take, but over the 60 it should
-stay under and three times the 30 it aims at. The modulator's spec check took about 75 minutes and
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 101 minutes (6068 s) on
+commit cba9d20, on 2026-12-25: under the 120 minutes that CI may take, but over the 60 it should
+stay under and three times the 30 it aims at. The run of commit c52c798, before the bias start-up
+bench held its slow ramp under 2 ns steps, took 90 minutes (5424 s), and the figures of this
+paragraph are from that run. The modulator's spec check took about 75 minutes and
 its faults check 629 s. The 20 `mod_dc` runs and 2 `mod_peak` runs of 78 clocks took 913 to 1228 s
 of transient analysis each, eight runs at a time, and the two `mod_powerup` runs 1611 and 1707 s:
 about 26,500 of some 37,600 CPU s. A whole-modulator clock costs 12 to 16 CPU s with the

@@ -135,8 +135,10 @@ each other much.
 
 ## Still open
 
-CI passed in 90 minutes on commit c52c798, under the 120 minutes that CI may take, and over the 60
-it should stay under. The whole-modulator runs that the locked rows (five DC levels at four corners,
+CI passed in 90 minutes on commit c52c798 and in 101 minutes (6068 s) on commit cba9d20, whose
+`bias_startup` holds its 100 us ramp under 2 ns steps (`doc/notes/bias-startup-cold-wcs.md`): under
+the 120 minutes that CI may take, and over the 60 it should stay under. The faults check, four `bias_startup` runs of
+the patched bias, took 801 s in that run against 629 s. The whole-modulator runs that the locked rows (five DC levels at four corners,
 two peak levels at tt) and the power-up row ask for are 26,500 of the 37,600 CPU s, 55 minutes on 8
 cores alone. CI under 60 minutes needs a whole-modulator clock near 6 CPU s, against 12 to 16 now;
 shorter windows would thin the swing rows further. The kit's PSP103 Verilog-A source calls no
