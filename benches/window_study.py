@@ -8,6 +8,8 @@ long-run peak of each integrator the window sees. doc/notes/modulator-run-time.m
 """
 import numpy as np
 
+from mod_post import FULL_SCALE, triangular_mean
+
 A1 = A2 = 0.5
 K1, K2 = 2.0, 1.4
 THRESHOLDS = (-0.4, 0.0, 0.4)
@@ -26,17 +28,11 @@ def ideal_loop(vin, clocks):
     return codes, first, second
 
 
-def triangular_mean(values):
-    count = len(values)
-    weights = np.minimum(np.arange(1, count + 1), np.arange(count, 0, -1)).astype(float)
-    return float(np.sum(weights * values) / np.sum(weights))
-
-
 def main():
     windows = [(16, 128), (12, 64)]
     print("triangular-mean error, worst over 601 levels from -0.3 to 0.3 V (%FS):")
     for settle, measured in windows:
-        errors = [abs(triangular_mean(ideal_loop(vin, settle + measured)[0][settle:]) - vin) / 0.6 * 100
+        errors = [abs(triangular_mean(ideal_loop(vin, settle + measured)[0][settle:]) - vin) / FULL_SCALE * 100
                   for vin in np.linspace(-0.3, 0.3, 601)]
         print(f"  {settle} + {measured}: {max(errors):.3f}")
     # Levels offset by a small irrational step, so that few of them sit where the states stay at zero
