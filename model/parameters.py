@@ -1,0 +1,158 @@
+"""Model parameters"""
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+from .benchlink import mod_post
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    # Defaults are the ideal loop: every non-ideality below is off.
+
+    # loop as built
+    sample_rate_hz: float = 5.12e6
+    oversampling_ratio: int = 128
+    full_scale_v: float = mod_post.FULL_SCALE
+    integrator1_gain: float = mod_post.INTEGRATOR_GAIN
+    integrator2_gain: float = 0.5
+    feedforward_x1: float = 2.0
+    feedforward_x2: float = 1.4
+
+    # kT/C of integrator 1 (a temperature of zero turns it off)
+    temperature_k: float = 0.0
+    sampling_capacitance_f: float = 1e-12
+
+    # OTA1 in-band noise powers at the modulator input
+    ota1_flicker_v2: float = 0.0
+    ota1_white_v2: float = 0.0
+
+    # finite DC gain
+    ota1_dc_gain_db: float = math.inf
+    ota2_dc_gain_db: float = math.inf
+
+    # settling of integrator 1
+    settling_time_constant_s: float = 0.0
+    slew_rate_v_per_s: float = math.inf
+    settling_time_s: float = 70e-9
+
+    # DAC units and their rotation
+    dac_unit_errors: tuple = (0.0, 0.0, 0.0)
+    dwa: bool = True
+
+    # adder capacitor errors for u, x1 and x2
+    adder_gain_errors: tuple = (0.0, 0.0, 0.0)
+
+    # comparators, in volts at y
+    comparator_offsets_v: tuple = (0.0, 0.0, 0.0)
+    comparator_offset_sigma_v: float = 0.0
+    comparator_hysteresis_v: float = 0.0
+
+    # input sampling jitter
+    jitter_s: float = 0.0
+
+    # supply ripple
+    ripple_amplitude_v: float = 0.0
+    ripple_gain_v_per_v: float = 0.0
+    ripple_frequency_hz: float = 10e3
+
+    # static distortion of the sampled input
+    distortion_c2_per_v: float = 0.0
+    distortion_c3_per_v2: float = 0.0
+
+    # drop of refp - refn
+    reference_drop_v: float = 0.0
+
+    @property
+    def band_edge_hz(self):
+        return self.sample_rate_hz / (2 * self.oversampling_ratio)
+
+
+# Fields of each non-ideality, for runs with one term on at a time
+TERMS = {
+    "ktc_noise": ("temperature_k", "sampling_capacitance_f"),
+    "ota1_noise": ("ota1_flicker_v2", "ota1_white_v2"),
+    "finite_gain": ("ota1_dc_gain_db", "ota2_dc_gain_db"),
+    "settling": ("settling_time_constant_s", "slew_rate_v_per_s", "settling_time_s"),
+    "dac_mismatch": ("dac_unit_errors", "dwa"),
+    "adder_mismatch": ("adder_gain_errors",),
+    "comparator": ("comparator_offsets_v", "comparator_hysteresis_v"),
+    "jitter": ("jitter_s",),
+    "ripple": ("ripple_amplitude_v", "ripple_gain_v_per_v", "ripple_frequency_hz"),
+    "distortion": ("distortion_c2_per_v", "distortion_c3_per_v2"),
+    "reference_drop": ("reference_drop_v",),
+}
+
+LOOP_FIELDS = ("sample_rate_hz", "oversampling_ratio", "full_scale_v", "integrator1_gain",
+               "integrator2_gain", "feedforward_x1", "feedforward_x2")
+
+
+def only_term(parameters, term):
+    """The ideal loop of parameters with one term's fields taken from parameters."""
+    fields = LOOP_FIELDS + TERMS[term]
+    return Parameters(**{name: getattr(parameters, name) for name in fields})
+
+
+def ideal_of(parameters):
+    return Parameters(**{name: getattr(parameters, name) for name in LOOP_FIELDS})
+
+
+def checked(parameters):
+    """parameters, or ModelError on a value the loop cannot run with."""
+    for field in dataclasses.fields(Parameters):
+        value = getattr(parameters, field.name)
+        values = value if isinstance(value, tuple) else (value,)
+        for item in values:
+            if isinstance(item, bool) != (field.name == "dwa"):
+                raise ModelError(f"{field.name} has the wrong type: {value!r}")
+            if not isinstance(item, (int, float)) or math.isnan(item):
+                raise ModelError(f"{field.name} is not a number: {value!r}")
+        if isinstance(value, tuple) and len(value) != 3:
+            raise ModelError(f"{field.name} needs 3 values, not {len(value)}")
+    positive = ("sample_rate_hz", "oversampling_ratio", "full_scale_v", "integrator1_gain", "integrator2_gain",
+                "sampling_capacitance_f", "slew_rate_v_per_s", "settling_time_s")
+    for name in positive:
+        if not getattr(parameters, name) > 0:
+            raise ModelError(f"{name} must be positive")
+    not_negative = ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "settling_time_constant_s",
+                    "comparator_offset_sigma_v", "comparator_hysteresis_v", "jitter_s", "ripple_amplitude_v",
+                    "ripple_frequency_hz")
+    for name in not_negative:
+        if getattr(parameters, name) < 0:
+            raise ModelError(f"{name} must not be negative")
+    if parameters.reference_drop_v >= parameters.full_scale_v:
+        raise ModelError("reference_drop_v must be smaller than full scale")
+    return parameters
+
+
+def load_parameters(path):
+    """Parameters from a JSON object of field names and values; ModelError on a missing file,
+    bad JSON, an unknown name or a value the loop cannot run with."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise ModelError(f"{path} must hold one JSON object")
+    known = {field.name for field in dataclasses.fields(Parameters)}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise ModelError(f"{path} has unknown parameters: {', '.join(unknown)}")
+
+    # JSON has no infinity, so a null gain or slew rate stands for an ideal one
+    values = {}
+    for name, value in data.items():
+        if value is None and name in ("ota1_dc_gain_db", "ota2_dc_gain_db", "slew_rate_v_per_s"):
+            value = math.inf
+        if isinstance(value, list):
+            value = tuple(value)
+        values[name] = value
+    return checked(Parameters(**values))
