@@ -112,10 +112,10 @@ def test_ripple_tone():
 
 
 def test_distortion_harmonics():
-    parameters = dataclasses.replace(IDEAL, distortion_c2_per_v=0.01, distortion_c3_per_v2=0.02)
+    parameters = dataclasses.replace(IDEAL, distortion_c2_per_v=0.01, distortion_c3_per_v2=0.05)
     result = figures.sine_run(parameters)
     amplitude = figures.amplitude_v(IDEAL, -6.0)
-    for order, expected_v in ((2, 0.01 * amplitude**2 / 2), (3, 0.02 * amplitude**3 / 4)):
+    for order, expected_v in ((2, 0.01 * amplitude**2 / 2), (3, 0.05 * amplitude**3 / 4)):
         measured = 10 * np.log10(result.harmonic_powers[order] / (expected_v**2 / 2))
         print(f"HD{order} {measured:+.2f} dB from the polynomial's")
         assert measured == pytest.approx(0.0, abs=1.0)

@@ -166,22 +166,53 @@ tables in `sizing/tables/`.
 | ngspice 45 with XSPICE and `vlnggen` | All simulation, and the d_cosim co-simulation of the logic |
 | Verilator | Compiles `rtl/dwa.sv` for d_cosim |
 | IHP SG13G2 PDK in `$PDK_ROOT` | Device models |
-| Python 3 with numpy and pytest | Post scripts and their tests, installed by `make venv` into `.venv` |
+| Python 3 with numpy, numba and pytest | Post scripts, the behavioural model and their tests, installed by `make venv` into `.venv` |
 | Python with the `klayout` module (`$PYTHON_EXE`) | Runs `layout/ota1.py` and `layout/picture.py` with the kit's PCells |
 | KLayout, Magic and netgen | DRC, extraction and LVS inside `signoff` |
 
-The specification names numba for the behavioural model. The model is not built yet, so nothing
-imports numba today.
+The behavioural model (`model/`) runs on numpy and numba, both in `requirements.txt`.
 
-## Behavioural model (not built yet)
+## Behavioural model
 
-The model will run the loop equations sample by sample with one term for each non-ideality, each fed
-from block simulations at the same corner: kT/C noise, finite gain, settling by bandwidth and slew,
-DAC mismatch with and without DWA, comparator offset and hysteresis, clock jitter and supply
-ripple. It must also carry OTA1 thermal and flicker noise taken from a .noise run at each corner
-(labelled an estimate, because ngspice has no periodic noise analysis) and a distortion term from
-simulated input-switch and OTA nonlinearity, so that its SNDR row cannot pass while the circuit
-misses. Until then its rows stand in `signoff/pending`.
+The model runs the loop equations of the CIFF loop clock by clock (numba), with one function in
+`model/terms.py` for each non-ideality. Terms that act on what integrator 1 samples (kT/C, OTA1
+noise, clock jitter, supply ripple, distortion) are added to its input before the loop, and the
+adder still sees the clean input. Finite gain, settling, DAC mismatch with or without DWA,
+comparator offset and hysteresis, adder capacitor errors and the reference drop act inside the loop.
+Every noise term draws from its own numpy generator, seeded from the run's seed and a fixed stream
+number, so a term's draw does not change when another term is switched on. The parameters are the
+fields of `model.Parameters`, whose defaults are the ideal loop, and a parameter file is a JSON
+object of those fields (`null` stands for an infinite gain or slew rate).
+
+```
+.venv/bin/python -m model tests/cases/model_example.json --sweep --dc 0.18
+```
+
+prints each figure as `name = value`, reports its progress on stderr, and exits with 1 on a missing
+or bad file. `tests/cases/model_example.json` holds example values of the size that the block rows
+give, not the output of a bench run.
+
+| Figure | Definition |
+|---|---|
+| `sndr_db` | SNDR of the output code at -6 dBFS, 83 cycles (6.48 kHz) in 65536 clocks, Hann window, so HD2 and HD3 fall in band |
+| `snr_db` | The same with the in-band harmonics left out |
+| `sndr_ripple_db` | `sndr_db` with 20 mV of supply ripple at 10 kHz times `ripple_gain_v_per_v` |
+| `overload_free_dbfs` | Largest level of a grid from -12 to 0 dBFS in 0.1 dB steps below the first level at which \|y\| exceeds 0.8 V or either integrator leaves 1 V, worst of the nominal thresholds, all thresholds up and down by 3 sigma of the comparator offset, and the outer two moved out |
+| `term_*_v2` | In-band noise and distortion power with that term alone on, less the ideal loop's, mean over 8 starting phases |
+| `dc_estimate_v` | Mean code plus integrator 1's residual over 12 + 64 clocks, by the function of `benches/mod_post.py` |
+| `swing1_v`, `swing2_v` | Largest differential integrator output over 1201 DC levels from -0.3 to 0.3 V, 8192 clocks each |
+| `tone_*`, `dwa_tone_*` | Largest in-band tone of the output, and of the DAC error alone, over the same DC levels, with the parameters' own DAC errors and with linear and quadratic error shapes ("Characterizing and minimizing spurious responses in Delta-Sigma modulators", section 5.2) |
+| `sndr_mismatch_*_db` | Mean, sigma and lowest SNDR over 16 fixed draws of DAC unit and adder capacitor mismatch at the kit's cap_cmim sigma, a Monte Carlo check as in "Simultaneous SNR and SNR-Variation Optimization for Sigma-Delta Modulator Design", section IV |
+
+Note that the ideal loop is not free of distortion. At 6.48 kHz and -6 dBFS its quantization error
+carries a third harmonic near -86 dBc at 19.45 kHz, where the noise shaping is weakest, so the ideal
+SNDR is 84.3 dB while the SNR without harmonics is 89.6 dB (88.6 dB from the linear model of the
+NTF). Any small change of the loop moves that harmonic by a few 1e-11 V2, which limits how finely
+the `term_*_v2` figures resolve a small term, and is why they are averaged over starting phases.
+
+The model's tests (`tests/test_model.py`, `tests/test_sndr.py`) check the ideal loop against the
+loop equations, each term against its expected size, and the SNDR measurement on coherent sines of
+known amplitude and noise.
 
 ## Verification
 
@@ -245,6 +276,7 @@ chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1 (`doc/notes/modulator
 | `design/` | One subcircuit a file |
 | `rtl/` | DWA logic and its d_cosim wrapper |
 | `benches/` | Testbench decks and their post scripts |
+| `model/` | Behavioural model and the SNDR measurement |
 | `sizing/` | gm/ID and transmission-gate sweeps, their generator and tables |
 | `layout/` | OTA1 layout script and the picture generator |
 | `signoff/` | Sign-off configurations, locked limits, pending list |
