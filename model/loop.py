@@ -58,6 +58,7 @@ def integrator_input(parameters, input_samples, input_slope, seed):
     count = len(input_samples)
     time_s = np.arange(count) / parameters.sample_rate_hz
     sampled = terms.distorted(input_samples, parameters.distortion_c2_per_v, parameters.distortion_c3_per_v2)
+    sampled = terms.offset_and_gain(sampled, parameters.input_offset_v, parameters.input_gain_error)
     if parameters.jitter_s > 0:
         if input_slope is None:
             raise ModelError("clock jitter needs the input slope")

@@ -61,6 +61,10 @@ class Parameters:
     ripple_gain_v_per_v: float = 0.0
     ripple_frequency_hz: float = 10e3
 
+    # offset and gain error of integrator 1 against its DAC
+    input_offset_v: float = 0.0
+    input_gain_error: float = 0.0
+
     # static distortion of the sampled input
     distortion_c2_per_v: float = 0.0
     distortion_c3_per_v2: float = 0.0
@@ -84,6 +88,7 @@ TERMS = {
     "comparator": ("comparator_offsets_v", "comparator_hysteresis_v"),
     "jitter": ("jitter_s",),
     "ripple": ("ripple_amplitude_v", "ripple_gain_v_per_v", "ripple_frequency_hz"),
+    "input_error": ("input_offset_v", "input_gain_error"),
     "distortion": ("distortion_c2_per_v", "distortion_c3_per_v2"),
     "reference_drop": ("reference_drop_v",),
 }

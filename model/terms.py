@@ -29,6 +29,10 @@ def ripple_tone(time_s, ripple_amplitude_v, ripple_gain_v_per_v, ripple_frequenc
     return ripple_amplitude_v * ripple_gain_v_per_v * np.sin(2 * np.pi * ripple_frequency_hz * time_s)
 
 
+def offset_and_gain(input_v, input_offset_v, input_gain_error):
+    return input_offset_v + (1 + input_gain_error) * input_v
+
+
 def distorted(input_v, distortion_c2_per_v, distortion_c3_per_v2):
     return input_v + distortion_c2_per_v * input_v**2 + distortion_c3_per_v2 * input_v**3
 

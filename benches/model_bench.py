@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Behavioural model of vindsm fed from block simulations at the sign-off's corner"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model_blocks import BlockError, environment, need, simulate  # noqa: E402
+from model import figures  # noqa: E402
+from model.parameters import ModelError, Parameters, checked  # noqa: E402
+from model.sndr import SndrError  # noqa: E402
+
+DAC_UNITS = 3
+SUPPLY_STEP_V = 0.02
+RIPPLE_AMPLITUDE_V = 0.02
+SETTLING_TOLERANCE = 1e-3
+SETTLING_TIME_S = 80e-9
+MISMATCH_SEED = 7
+
+# External clock jitter, an assumption about the clock that the bench does not simulate
+JITTER_S = 10e-12
+
+# Comparator offset sigma at the comparator input, from comp_offset over 30 samples at tt in the
+# CI run of cba9d20 (out of its circuit, with the bottom-plate switches held on), and the adder's
+# division of y at the comparators
+COMPARATOR_SIGMA_V = 3.88e-3
+ADDER_DIVISION = 4.9
+
+# DAC patterns of int1_transfer whose average equals each input: element k high in the first (a)
+# and second (b) pair of every four clocks
+TRANSFER_LEVELS = {
+    -0.4: dict(e0a=0, e0b=1, e1a=0, e1b=0, e2a=0, e2b=0),
+    -0.2: dict(e0a=1, e0b=0, e1a=0, e1b=0, e2a=0, e2b=1),
+    0.0: dict(e0a=1, e0b=0, e1a=1, e1b=0, e2a=0, e2b=1),
+    0.2: dict(e0a=1, e0b=0, e1a=1, e1b=1, e2a=0, e2b=1),
+    0.4: dict(e0a=1, e0b=1, e1a=1, e1b=0, e2a=1, e2b=1),
+}
+
+
+def measure_blocks(settings):
+    """Figures of every block that feeds the model, at this corner."""
+    folder = Path(settings["SIGNOFF_DIR"])
+    vdd = float(settings["SIGNOFF_VDD"])
+    blocks = {}
+
+    # Measure the passives
+    figures = simulate("benches/model_passives.sp", folder / "passives", settings)
+    blocks["unit_ff"], blocks["integrating_ff"], blocks["reference_drop_v"] = need(
+        figures, ["unit_ff", "integrating_ff", "reference_drop_v"], "model_passives")
+
+    # Measure both OTAs' gain and integrator 1's settling
+    figures = simulate("benches/ota1_gain.sp", folder / "ota1_gain", settings)
+    blocks["ota1_gain_db"], = need(figures, ["a0_min_db"], "ota1_gain")
+    figures = simulate("benches/ota2_gain.sp", folder / "ota2_gain", settings)
+    blocks["ota2_gain_db"], = need(figures, ["a0_min_db"], "ota2_gain")
+    figures = simulate("benches/ota1_settle.sp", folder / "ota1_settle", settings)
+    blocks["settle_ns"], = need(figures, ["settle_ns"], "ota1_settle")
+
+    # Estimate OTA1's in-band noise from .noise
+    figures = simulate("benches/ota1_noise.sp", folder / "ota1_noise", settings,
+                       post="benches/ota1_noise_post.py")
+    blocks["flicker_v2"], blocks["white_v2"] = need(figures, ["flicker_v2", "white_v2"], "ota1_noise")
+
+    # Sweep integrator 1's transfer over the input range, then once more on a higher supply
+    errors = []
+    for level, pattern in TRANSFER_LEVELS.items():
+        figures = simulate("benches/int1_transfer.sp", folder / f"int1_transfer_{level:+.1f}", settings,
+                           dict(vin=level, **pattern))
+        errors.append(need(figures, ["error_v"], f"int1_transfer at {level} V")[0])
+    blocks["transfer_levels_v"] = list(TRANSFER_LEVELS)
+    blocks["transfer_errors_v"] = errors
+    figures = simulate("benches/int1_transfer.sp", folder / "int1_transfer_supply", settings,
+                       dict(vin=0.0, vdd=round(vdd + SUPPLY_STEP_V, 6), **TRANSFER_LEVELS[0.0]))
+    blocks["supply_error_v"], = need(figures, ["error_v"], "int1_transfer on the higher supply")
+    return blocks
+
+
+def transfer_polynomial(levels, errors):
+    """Offset, gain error and the second- and third-order terms of integrator 1's input error."""
+    coefficients = np.polynomial.polynomial.polyfit(np.asarray(levels), np.asarray(errors), 3)
+    return [float(value) for value in coefficients]
+
+
+def model_parameters(settings, blocks):
+    """Model parameters at this corner from the block figures."""
+    offset, gain_error, second, third = transfer_polynomial(blocks["transfer_levels_v"],
+                                                            blocks["transfer_errors_v"])
+    rng = np.random.default_rng(MISMATCH_SEED)
+    unit_errors = tuple(float(value) for value in figures.dac_unit_sigma() * rng.standard_normal(DAC_UNITS))
+
+    # Settling to 0.1% in settle_ns is taken as linear, which gives the time constant
+    time_constant_s = blocks["settle_ns"] * 1e-9 / math.log(1 / SETTLING_TOLERANCE)
+    return checked(Parameters(
+        temperature_k=float(settings["SIGNOFF_TEMP"]) + 273.15,
+        sampling_capacitance_f=DAC_UNITS * blocks["unit_ff"] * 1e-15,
+        ota1_flicker_v2=blocks["flicker_v2"],
+        ota1_white_v2=blocks["white_v2"],
+        ota1_dc_gain_db=blocks["ota1_gain_db"],
+        ota2_dc_gain_db=blocks["ota2_gain_db"],
+        settling_time_constant_s=time_constant_s,
+        settling_time_s=SETTLING_TIME_S,
+        dac_unit_errors=unit_errors,
+        comparator_offset_sigma_v=ADDER_DIVISION * COMPARATOR_SIGMA_V,
+        jitter_s=JITTER_S,
+        ripple_amplitude_v=RIPPLE_AMPLITUDE_V,
+        ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][2]) / SUPPLY_STEP_V,
+        input_offset_v=offset,
+        input_gain_error=gain_error,
+        distortion_c2_per_v=second,
+        distortion_c3_per_v2=third,
+        reference_drop_v=blocks["reference_drop_v"]))
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    try:
+        settings = environment()
+        blocks = measure_blocks(settings)
+        parameters = model_parameters(settings, blocks)
+        for name, value in parameters.__dict__.items():
+            print(f"model: parameter {name} {value}", flush=True)
+
+        # Run the sine at -6 dBFS, with and without supply ripple
+        run = figures.sine_run(parameters)
+        report("sndr_db", run.sndr_db)
+        report("snr_db", run.snr_db)
+        for order, power in run.harmonic_powers.items():
+            report(f"hd{order}_dbc", 10 * math.log10(power / run.signal_power) if power > 0 else -999.0)
+        report("sndr_ripple_db", figures.sndr_ripple_db(parameters))
+
+        # Find the largest sine without overload, thresholds moved by 3 sigma both ways
+        levels = figures.overload_levels(parameters, progress=lambda text: print(f"model: {text}", flush=True))
+        report("overload_free_dbfs", min(levels.values()))
+
+        # Give each term's in-band power alone
+        ideal, powers = figures.term_powers(parameters)
+        report("ideal_noise_v2", ideal)
+        for term, power in powers.items():
+            report(f"term_{term}_v2", power)
+
+        # Sweep DC finely for the swings and tones, and draw capacitor mismatch for the SNDR spread
+        sweep = figures.dc_sweep(parameters, progress=lambda text: print(f"model: {text}", flush=True))
+        for name in ("swing1_v", "swing1_at_v", "swing2_v", "swing2_at_v", "tone_dbfs", "tone_at_v",
+                     "dwa_tone_linear_dbfs", "dwa_tone_quadratic_dbfs"):
+            report(f"sweep_{name}", sweep[name])
+        mean, sigma, lowest = figures.snr_variation(parameters)
+        report("sndr_mismatch_mean_db", mean)
+        report("sndr_mismatch_sigma_db", sigma)
+        report("sndr_mismatch_min_db", lowest)
+    except (BlockError, ModelError, SndrError) as error:
+        print(f"model: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
