@@ -63,7 +63,7 @@ def read_antenna_nets(text):
 
 def count_drc(text):
     """Violations in a detailed router's DRC report, which is empty when there are none."""
-    count = sum(1 for line in text.splitlines() if line.startswith("violation type:"))
+    count = sum(1 for line in text.splitlines() if line.strip().startswith("violation type:"))
     if count == 0 and text.strip():
         raise PostError("DRC report holds text but no violation entry")
     return count
