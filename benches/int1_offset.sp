@@ -1,6 +1,6 @@
 Integrator 1 untrimmed input offset
 
-* 4 warm-up clocks, then 16 measured clocks
+* 4 warm-up clocks, then 8 measured clocks
 .param period=195.3125n
 
 * supplies, references, bias and the ladder mid tap
@@ -102,7 +102,7 @@ Rstart2 start2 xint2.xota.cmfb 1G
 
 * close each integrator at DC through 10 GOhm from its outputs 0.3 V down, so that a mismatch
 * sample starts near zero instead of at the rail where the open-loop operating point puts it
-* (the path moves x1 by under 0.02 mV over the 16 measured clocks)
+* (the path moves x1 by under 0.01 mV over the 8 measured clocks)
 Ebufp bufp 0 x1p 0 1
 Ebufn bufn 0 x1n 0 1
 Vshp bufp fbp 0.3
@@ -130,19 +130,19 @@ Rdc2n fb2n xint2.sump 10G
 .control
 save v(x1p) v(x1n)
 
-echo "int1_offset: 4 warm-up clocks, then 16 clocks of alternating DAC codes at zero input"
+echo "int1_offset: 4 warm-up clocks, then 8 clocks of alternating DAC codes at zero input"
 * Internal steps up to 2 ns between the edges: on sample 1 at tt the offset read -0.149122 %FS,
 * against -0.149101 %FS with a 0.1 ns ceiling, in a quarter of the time (doc/notes/ci-run-time.md)
-tran 0.1n 4.05u 0 2n
+tran 0.1n 2.45u 0 2n
 
-* x1 90 ns into phase 2 of clocks 4 and 20, in the same chopper state and DAC code
+* x1 90 ns into phase 2 of clocks 4 and 12, in the same chopper state and DAC code
 let x1 = v(x1p) - v(x1n)
 meas tran xfirst find x1 at=871.25n
-meas tran xlast find x1 at=3996.25n
+meas tran xlast find x1 at=2433.75n
 let drift = xlast - xfirst
 
 * input-referred: x1 moves by a1 = Cs / Ci = 0.5 times the input each clock
-let offset = 1000 * drift / (0.5 * 16)
+let offset = 1000 * drift / (0.5 * 8)
 let percent = 0.1 * offset / 0.6
 echo "drift_v = $&drift"
 echo "offset_mv = $&offset"

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Behavioural model of vindsm fed from block simulations at the sign-off's corner"""
+import json
 import math
 import sys
 from pathlib import Path
@@ -127,6 +128,10 @@ def main():
         parameters = model_parameters(settings, blocks)
         for name, value in parameters.__dict__.items():
             print(f"model: parameter {name} {value}", flush=True)
+
+        # Keep the parameters beside the run for the datasheet's plots
+        record = {name: (None if value == math.inf else value) for name, value in parameters.__dict__.items()}
+        (Path(settings["SIGNOFF_DIR"]) / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
         # Run the sine at -6 dBFS, with and without supply ripple
         run = figures.sine_run(parameters)

@@ -208,6 +208,11 @@ set pm2 = "$&pm2"
 let ugf = ugf2 / 1e6
 set ugf = "$&ugf"
 
+* keep the integrating-phase loop gain for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata loop_gain.txt mag phase
+
 * common-mode loop in the integrating phase: forward with the node forced, return with it free
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
