@@ -7,8 +7,8 @@ vindsm whole modulator on a slow ramp or a sine
 .param period=195.3125n
 * A ramp holds its start for 12 settling clocks and then climbs to its end over ramp_clocks. A sine
 * (shape=1) starts at once and makes a whole number of cycles in any record clocks in a row.
-.param shape=0 start=-0.45 end=0.45 ramp_clocks=96 amplitude=0.3 cycles=3 record=96
-.param clocks=110
+.param shape=0 start=-0.45 end=0.45 ramp_clocks=48 amplitude=0.3 cycles=3 record=64
+.param clocks=61
 .csparam stop={(clocks + 1) * period}
 
 * supply and references

@@ -2,13 +2,15 @@
 """Behavioural model of vindsm fed from block simulations at the sign-off's corner"""
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from model_blocks import BlockError, environment, need, simulate  # noqa: E402
 from model import figures  # noqa: E402
 from model.parameters import ModelError, Parameters, checked  # noqa: E402
@@ -24,21 +26,42 @@ MISMATCH_SEED = 7
 # External clock jitter, an assumption about the clock that the bench does not simulate
 JITTER_S = 10e-12
 
-# Comparator offset sigma at the comparator input, from comp_offset over 30 samples at tt in the
-# CI run of cba9d20 (out of its circuit, with the bottom-plate switches held on), and the adder's
-# division of y at the comparators
-COMPARATOR_SIGMA_V = 3.88e-3
+# Comparator offset sigma at the comparator input, the largest of the three comparators inside the
+# quantizer over 30 fixed-seed samples (comp_quant: 4.60 mV at tt, 4.61 mV at ss_cold, the middle
+# comparator), and the adder's division of y at the comparators. A mismatch run cannot be part of
+# a run at one corner, so the figure is carried here.
+COMPARATOR_SIGMA_V = 4.61e-3
 ADDER_DIVISION = 4.9
+NOMINAL_THRESHOLDS_V = (-0.4, 0.0, 0.4)
 
 # DAC patterns of int1_transfer whose average equals each input: element k high in the first (a)
-# and second (b) pair of every four clocks
+# and second (b) pair of every four clocks. The code toggles at every level and is the higher one
+# in the first pair, so x1 makes the same excursion below zero at every level, and integrator 1's
+# finite gain does not turn the direction of that excursion into an error that follows the input.
+# The toggle is one step (0.4 V of DAC) at -0.4, 0 and +0.4 V and two steps at -0.2 and +0.2 V;
+# the error depends on the step size (0.12 mV at tt between a held and a toggled code at +0.2 V),
+# so each family of levels gets its own offset in the fit (doc/notes/integrator1-transfer.md).
 TRANSFER_LEVELS = {
-    -0.4: dict(e0a=0, e0b=1, e1a=0, e1b=0, e2a=0, e2b=0),
-    -0.2: dict(e0a=1, e0b=0, e1a=0, e1b=0, e2a=0, e2b=1),
-    0.0: dict(e0a=1, e0b=0, e1a=1, e1b=0, e2a=0, e2b=1),
-    0.2: dict(e0a=1, e0b=0, e1a=1, e1b=1, e2a=0, e2b=1),
-    0.4: dict(e0a=1, e0b=1, e1a=1, e1b=0, e2a=1, e2b=1),
+    -0.4: (1, dict(e0a=1, e0b=0, e1a=0, e1b=0, e2a=0, e2b=0)),
+    -0.2: (2, dict(e0a=1, e0b=0, e1a=1, e1b=0, e2a=0, e2b=0)),
+    0.0: (1, dict(e0a=1, e0b=0, e1a=1, e1b=0, e2a=0, e2b=1)),
+    0.2: (2, dict(e0a=1, e0b=1, e1a=1, e1b=0, e2a=1, e2b=0)),
+    0.4: (1, dict(e0a=1, e0b=1, e1a=1, e1b=0, e2a=1, e2b=1)),
 }
+
+
+def integrator_capacitors():
+    """Sizes of a sampling unit and an integrating capacitor of integrator 1, and the number of
+    units on one side, read from its schematic."""
+    text = (ROOT / "design" / "integrator1.sp").read_text()
+    units = re.findall(r"^XCSP\d+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, flags=re.M)
+    integrating = re.findall(r"^XCIP\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, flags=re.M)
+    if not units or len(integrating) != 1 or len(set(units)) != 1:
+        raise BlockError("design/integrator1.sp: no single size of XCSP units and XCIP found")
+    (unit_w, unit_l), = set(units)
+    (integrating_w, integrating_l), = integrating
+    sizes = dict(unit_w=unit_w, unit_l=unit_l, integrating_w=integrating_w, integrating_l=integrating_l)
+    return sizes, len(units)
 
 
 def measure_blocks(settings):
@@ -47,8 +70,9 @@ def measure_blocks(settings):
     vdd = float(settings["SIGNOFF_VDD"])
     blocks = {}
 
-    # Measure the passives
-    figures = simulate("benches/model_passives.sp", folder / "passives", settings)
+    # Measure integrator 1's capacitors as drawn, and the ladder's reference drop
+    sizes, blocks["dac_units"] = integrator_capacitors()
+    figures = simulate("benches/model_passives.sp", folder / "passives", settings, sizes)
     blocks["unit_ff"], blocks["integrating_ff"], blocks["reference_drop_v"] = need(
         figures, ["unit_ff", "integrating_ff", "reference_drop_v"], "model_passives")
 
@@ -65,24 +89,33 @@ def measure_blocks(settings):
                        post="benches/ota1_noise_post.py")
     blocks["flicker_v2"], blocks["white_v2"] = need(figures, ["flicker_v2", "white_v2"], "ota1_noise")
 
+    # Find the quantizer thresholds at y, the comparators inside the quantizer
+    figures = simulate("benches/comp_quant.sp", folder / "comp_quant", settings)
+    blocks["thresholds_v"] = need(figures, ["thr0_v", "thr1_v", "thr2_v"], "comp_quant")
+    widths = need(figures, ["hysteresis0_y_mv", "hysteresis1_y_mv", "hysteresis2_y_mv"], "comp_quant")
+    blocks["hysteresis_v"] = max(widths) * 1e-3
+
     # Sweep integrator 1's transfer over the input range, then once more on a higher supply
     errors = []
-    for level, pattern in TRANSFER_LEVELS.items():
+    for level, (_, pattern) in TRANSFER_LEVELS.items():
         figures = simulate("benches/int1_transfer.sp", folder / f"int1_transfer_{level:+.1f}", settings,
                            dict(vin=level, **pattern))
         errors.append(need(figures, ["error_v"], f"int1_transfer at {level} V")[0])
     blocks["transfer_levels_v"] = list(TRANSFER_LEVELS)
     blocks["transfer_errors_v"] = errors
     figures = simulate("benches/int1_transfer.sp", folder / "int1_transfer_supply", settings,
-                       dict(vin=0.0, vdd=round(vdd + SUPPLY_STEP_V, 6), **TRANSFER_LEVELS[0.0]))
+                       dict(vin=0.0, vdd=round(vdd + SUPPLY_STEP_V, 6), **TRANSFER_LEVELS[0.0][1]))
     blocks["supply_error_v"], = need(figures, ["error_v"], "int1_transfer on the higher supply")
     return blocks
 
 
 def transfer_polynomial(levels, errors):
-    """Offset, gain error and the second- and third-order terms of integrator 1's input error."""
-    coefficients = np.polynomial.polynomial.polyfit(np.asarray(levels), np.asarray(errors), 3)
-    return [float(value) for value in coefficients]
+    """Offset, gain error and the second- and third-order terms of integrator 1's input error, with
+    the offset of the two-step family apart: five levels, five unknowns."""
+    rows = [[1.0 if TRANSFER_LEVELS[level][0] == 1 else 0.0, 1.0 if TRANSFER_LEVELS[level][0] == 2 else 0.0,
+             level, level**2, level**3] for level in levels]
+    offset, _, gain_error, second, third = np.linalg.solve(np.array(rows), np.asarray(errors))
+    return float(offset), float(gain_error), float(second), float(third)
 
 
 def model_parameters(settings, blocks):
@@ -96,7 +129,8 @@ def model_parameters(settings, blocks):
     time_constant_s = blocks["settle_ns"] * 1e-9 / math.log(1 / SETTLING_TOLERANCE)
     return checked(Parameters(
         temperature_k=float(settings["SIGNOFF_TEMP"]) + 273.15,
-        sampling_capacitance_f=DAC_UNITS * blocks["unit_ff"] * 1e-15,
+        sampling_capacitance_f=blocks["dac_units"] * blocks["unit_ff"] * 1e-15,
+        integrator1_gain=blocks["dac_units"] * blocks["unit_ff"] / blocks["integrating_ff"],
         ota1_flicker_v2=blocks["flicker_v2"],
         ota1_white_v2=blocks["white_v2"],
         ota1_dc_gain_db=blocks["ota1_gain_db"],
@@ -104,7 +138,10 @@ def model_parameters(settings, blocks):
         settling_time_constant_s=time_constant_s,
         settling_time_s=SETTLING_TIME_S,
         dac_unit_errors=unit_errors,
+        comparator_offsets_v=tuple(float(measured - nominal) for measured, nominal
+                                   in zip(blocks["thresholds_v"], NOMINAL_THRESHOLDS_V)),
         comparator_offset_sigma_v=ADDER_DIVISION * COMPARATOR_SIGMA_V,
+        comparator_hysteresis_v=blocks["hysteresis_v"],
         jitter_s=JITTER_S,
         ripple_amplitude_v=RIPPLE_AMPLITUDE_V,
         ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][2]) / SUPPLY_STEP_V,

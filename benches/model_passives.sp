@@ -1,10 +1,11 @@
 Capacitors and ladder current for the behavioural model
 
-* DAC unit and integrating capacitor of integrator 1, each driven at 1 MHz
+* DAC unit and integrating capacitor of integrator 1 as drawn there, each driven at 1 MHz
+.param unit_w=14.85u unit_l=14.85u integrating_w=36.5u integrating_l=36.5u
 Vunit unit 0 DC 0 AC 1
-XCU unit 0 cap_cmim w=14.85u l=14.85u
+XCU unit 0 cap_cmim w={unit_w} l={unit_l}
 Vint integ 0 DC 0 AC 1
-XCI integ 0 cap_cmim w=36.5u l=36.5u
+XCI integ 0 cap_cmim w={integrating_w} l={integrating_l}
 
 * ladder from the references through their 20 Ohm sources
 Vrefp refp_src 0 {vrefp}

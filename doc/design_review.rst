@@ -269,9 +269,14 @@ figures name the runs that made them; the rows' figures in CI are in the README'
      - The comparator rows hold the bottom-plate switches on, so they describe the comparator
        outside its circuit.
      - Serious
-     - Not done yet: offset and decision time in the quantizer come with the behavioural model,
-       whose overload term reads them.
-     - Still open, listed as ``fc6-comparator-in-quantizer`` in ``signoff/pending``.
+     - ``comp_quant`` searches each of the three comparators' thresholds inside the quantizer,
+       clocked by the clock generator, and times decision-valid at 1 mV. Over 30 fixed-seed
+       samples the middle comparator's offset sigma is 4.60 mV at tt and 4.61 mV at ss_cold,
+       against 3.88 mV outside the circuit (doc/notes/comparator-in-quantizer.md). The model's
+       overload check moves every threshold by 3 sigma of that figure, both ways.
+     - ``comparator_offset``, ``comparator_offset_low``, ``comparator_offset_high`` (30 samples at
+       tt and ss_cold), ``comparator_decision`` and the quantizer threshold and top-plate rows, all
+       on ``comp_quant``; ``overload_free``.
    * - FC-7
      - The adder top plates dipped to -0.40 V for about 1 ns at the start of phase 1.
      - Minor
@@ -283,7 +288,7 @@ figures name the runs that made them; the rows' figures in CI are in the README'
        sees the supply through the OTA alone.
      - Minor
      - ``mod_powerup``, an output bridge that drives unknown outputs low, and ``bias_startup`` on
-       the real OTA branches (rows C-6 and C-7). The ripple run of integrator 1 with its switches
-       and DAC feeds the model's ripple term and comes with it.
-     - ``powerup_clocks``, ``bias_startup``, ``bias_startup_hot_bcs``; the ripple run is listed as
-       ``model-noise-terms`` in ``signoff/pending``.
+       the real OTA branches (rows C-6 and C-7). The model bench runs integrator 1 with its
+       switches, DAC drive and chopper on a supply 20 mV higher, with the clock and DAC drive
+       levels following it, and takes the ripple term from the change of its input error.
+     - ``powerup_clocks``, ``bias_startup``, ``bias_startup_hot_bcs``, ``sndr_ripple`` (stretch).

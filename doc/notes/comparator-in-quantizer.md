@@ -32,4 +32,28 @@ lower comparator was still inconsistent with one settling clock.
 ## Fix
 
 The deck starts every adder and replica plate where phase 2 leaves it and settles two clocks.
-The ss_cold run with two settling clocks and the mismatch runs were not run yet.
+
+## Mismatch
+
+With two settling clocks, `signoff sim` of comp_quant over 30 fixed-seed samples (the samples that
+CI runs) gave these offset sigmas at the comparator input:
+
+| Corner | Lower | Middle | Upper |
+|---|---|---|---|
+| tt | 3.45 mV | 4.60 mV | 3.74 mV |
+| ss_cold | 3.05 mV | 4.61 mV | 3.59 mV |
+
+The middle comparator's 4.60 mV compares with 3.88 mV from comp_offset, which held the
+bottom-plate switches on. Inside the quantizer the offset is therefore larger, and it uses 92% of
+the 5 mV row. The figure also holds the mismatch of the adder and replica switches and capacitors,
+which is what the loop sees. In 7 of the 30 samples at tt the lower comparator's bracket closed inverted by 0.70 to 0.96 mV (it
+decided high below an input at which it had decided low), and the run printed
+`offset_mv = search_failed`. The offset of such a sample is the middle of the inverted bracket. No
+row reads `offset_mv`, and the decision row runs without mismatch. An inverted bracket of that size
+points to hysteresis, which the model does not carry yet.
+
+A run took 42 to 55 s of one core, and the 30 samples of one corner took 14 minutes on two cores.
+comp_quant also reads the three thresholds at y and the lowest top plate after its settling
+clocks, so quant_levels and comp_offset no longer run in CI (quant_levels is kept for
+`benches/crossings.py`). At ff_cold the lowest top plate read -0.028 V against -0.030 V from
+quant_levels' staircase, which reaches 0.06 V further out in u.
