@@ -9,11 +9,13 @@ LAYOUT := build/layout/ota1.gds
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 COSIM := build/cosim/dwa_cosim.so
 VIN ?= 0.18
+SINE_RECORD ?= 4096
+SINE_CYCLES ?= 11
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim layout picture tables venv pytest sim crossings signoff test pending clean
+.PHONY: all cosim layout picture tables venv plot-venv pytest sim sine plots crossings signoff test pending clean
 
 all: cosim
 
@@ -47,12 +49,27 @@ $(VENV)/.done: requirements.txt
 	$(VPY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# plotting packages, kept out of requirements.txt so that CI does not install them
+plot-venv: $(VENV)/.plots
+
+$(VENV)/.plots: $(VENV)/.done requirements-plots.txt
+	$(VPY) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	touch $@
+
 pytest: venv
 	$(VPY) -m pytest -v tests
 
 # whole modulator at tt at one DC input
 sim: cosim venv
 	signoff sim $(CONFIG) mod_dc --corner tt --at vin=$(VIN)
+
+# whole modulator at tt on a -6 dBFS sine, outside CI: 4096 clocks take up to 18 hours of one core
+sine: cosim venv layout
+	benches/sine_run.sh $(SINE_RECORD) $(SINE_CYCLES) doc/transistor_sine.txt build/sine
+
+# datasheet plots from the last sign-off run
+plots: plot-venv
+	$(VPY) doc/plots.py build/signoff/vindsm/spec doc
 
 # shortest bench of each block at the crossings, outside CI (doc/notes/crossings.md)
 crossings: cosim venv layout
