@@ -228,7 +228,7 @@ def plot_spectrum(spec, parameters, shown, note, out):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power per bin (dBFS)")
     axes.set_title(f"Output spectrum, model, {figures.TEST_LEVEL_DBFS:.0f} dBFS sine at "
-                   f"{figures.SIGNAL_CYCLES * 5.12e6 / figures.RECORD_CLOCKS / 1e3:.2f} kHz")
+                   f"{figures.SIGNAL_CYCLES * parameters['tt'].sample_rate_hz / figures.RECORD_CLOCKS / 1e3:.2f} kHz")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower right")
     source = f"{spec}/model/{{{','.join(shown)}}}/parameters.json"

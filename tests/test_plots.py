@@ -195,3 +195,11 @@ def test_main_fails_on_a_missing_folder(tmp_path, capsys):
     print("a spec folder without model runs fails and names the folder")
     assert plots.main([str(tmp_path), str(tmp_path / "out")]) == 1
     assert "model is missing" in capsys.readouterr().out
+
+
+def test_spectrum_record_gives_the_model_figure():
+    print("the spectrum's record gives the SNDR that the model bench reports at -6 dBFS")
+    parameters = plots.load_parameters(ROOT / "tests/cases/model_example.json")
+    record, sndr = plots.model_record(parameters)
+    assert len(record) == plots.figures.RECORD_CLOCKS
+    assert sndr == pytest.approx(plots.figures.sndr_db(parameters), abs=1e-9)
