@@ -63,7 +63,8 @@ pytest: venv
 sim: cosim venv
 	signoff sim $(CONFIG) mod_dc --corner tt --at vin=$(VIN)
 
-# whole modulator at tt on a -6 dBFS sine, outside CI: 4096 clocks take up to 18 hours of one core
+# whole modulator at tt on a -6 dBFS sine, outside CI: 4112 clocks take 14 to 18 hours of one core.
+# The 20 kHz band holds SINE_RECORD / 256 bins, so the record needs 2048 clocks at the least.
 sine: cosim venv layout
 	benches/sine_run.sh $(SINE_RECORD) $(SINE_CYCLES) doc/transistor_sine.txt build/sine
 
