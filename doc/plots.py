@@ -269,6 +269,21 @@ def plot_sndr_amplitude(spec, parameters, shown, note, out):
     save(figure, out / "sndr_amplitude.png", source)
 
 
+def model_minus_transistors(parameters, runs):
+    """Model's loop estimate minus the transistors' at each transistor point of a corner that has
+    parameters, in %FS, and the largest in size as (difference, corner, input)."""
+    differences = []
+    for corner in corner_order(runs):
+        if corner not in parameters:
+            continue
+        for level, estimate, _ in runs[corner]:
+            model = figures.dc_estimate(parameters[corner], level)
+            differences.append((100 * (model - estimate) / FULL_SCALE_V, corner, level))
+    if not differences:
+        raise PlotError("no transistor point has model parameters at its corner")
+    return differences, max(differences, key=lambda item: abs(item[0]))
+
+
 def plot_dc_tracking(spec, parameters, runs, note, out):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -377,6 +392,9 @@ def main(argv):
         note = f" No model parameters at {', '.join(lacking)}." if lacking else ""
         plot_spectrum(spec, parameters, shown, note, out)
         plot_dc_tracking(spec, parameters, runs, note, out)
+        differences, (largest, corner, level) = model_minus_transistors(parameters, runs)
+        progress(f"model minus transistors over {len(differences)} DC points: at most {largest:+.4f} %FS "
+                 f"({corner}, {level:g} V)")
         plot_sndr_amplitude(spec, parameters, shown, note, out)
     except (PlotError, ModelError, SndrError) as error:
         print(f"plots: error: {error}", flush=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from model.parameters import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("plots", ROOT / "doc/plots.py")
@@ -203,3 +204,20 @@ def test_spectrum_record_gives_the_model_figure():
     record, sndr = plots.model_record(parameters)
     assert len(record) == plots.figures.RECORD_CLOCKS
     assert sndr == pytest.approx(plots.figures.sndr_db(parameters), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_minus_transistors_takes_the_largest(order):
+    print("the largest model-minus-transistor difference is found whatever the order of the points")
+    ideal = Parameters()
+    points = [(0.1, 0.1 + 0.0006, "extracted"), (-0.2, -0.2 - 0.0012, "extracted")][::order]
+    differences, (largest, corner, level) = plots.model_minus_transistors({"tt": ideal}, {"tt": points})
+    assert len(differences) == 2
+    assert largest == pytest.approx(0.2, abs=1e-3)
+    assert (corner, level) == ("tt", -0.2)
+
+
+def test_model_minus_transistors_needs_a_shared_corner():
+    print("transistor points at corners without parameters give nothing to compare")
+    with pytest.raises(plots.PlotError, match="no transistor point"):
+        plots.model_minus_transistors({"tt": Parameters()}, {"ss_hot": [(0.1, 0.1, "extracted")]})
