@@ -133,6 +133,31 @@ clocks took 913 to 1228 s of transient analysis, 12 to 16 s a clock; on the same
 tt with two or three other runs beside it took 14 s a clock, so eight runs at a time did not slow
 each other much.
 
+## Benches of the model and the logic
+
+The model, the DWA logic and the comparators inside the quantizer add these benches, with the
+CPU time of one run outside CI on this machine:
+
+| Bench | Runs in CI | One run |
+|---|---|---|
+| `model` | 4 | 437 to 531 s |
+| `comp_quant` | 64 (30 samples at tt and at ss_cold, and each corner without mismatch) | 42 to 57 s |
+| `mod_ramp` | 1 (tt) | 691 s |
+| `dwa_flow` | 1 | 62 s on two cores |
+| `dwa_bench`, `dwa_reset` | 1 each | under 1 s |
+
+To make room, `comp_quant` also carries the quantizer's threshold and top-plate rows, so
+`quant_levels` (4 runs, 1,737 CPU s in the CI of c52c798) and `comp_offset` (30 runs, 987 CPU s)
+no longer run in CI, and `int1_offset` measures 8 clocks in place of 16 (30 runs, 2,274 CPU s
+before). On samples 1 to 3 at tt the 8-clock offsets read -0.631, -0.719 and -0.838 mV against
+-0.624, -0.711 and -0.832 mV over 16 clocks, and a run took 46 s where it had taken about 76 s. The
+added benches come to about 5,900 CPU s, and the benches taken out of CI and the shorter
+`int1_offset` save about 3,600.
+
+A third `[[fault]]` was not added. The faults check gives each fault an equal share of the cores,
+so with three faults each gets 2 of 8, and the bias fault's four 100 us ramps would run in two
+rounds of about 750 s where they now run in one.
+
 ## Still open
 
 CI passed in 90 minutes on commit c52c798 and in 101 minutes (6068 s) on commit cba9d20, whose
