@@ -64,16 +64,19 @@ quantization noise.
 ## Results
 
 All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-25, commit
-cba9d20, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
+6d2c4c6, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
 `signoff/vindsm.toml` (SIGNOFF OPEN: every row measured is met, and what is open stands in
-`signoff/pending`). Only SIGNOFF PASS is signed off; with the model and the logic flow still to
-come, the modulator's run ends SIGNOFF OPEN at best.
+`signoff/pending`). Only SIGNOFF PASS is signed off; with `model_agreement` still to come, the
+modulator's run ends SIGNOFF OPEN at best. `doc/datasheet.md` gives the same figures for a
+designer who integrates the IP.
 
 Source: "extracted" means OTA1 as drawn (`layout/ota1.py`), extracted by the sign-off with its
 wiring capacitance, and every other block from its schematic; every bench that holds OTA1 runs it
 so (the run folders' `cells.spice` carry the extracted subcircuit). The sign-off's own table words
-every row "met on the schematic" all the same. "schematic" means a bench without OTA1. Each figure is the worst over the corners, inputs or samples that the row
-runs, and the next column names where it fell.
+every row "met on the schematic" all the same. "schematic" means a bench without OTA1. "model"
+means the behavioural model with its parameters from block runs at the same corner, OTA1 extracted
+among them. "routed logic" means the DWA logic through the stock flow. Each figure is the worst
+over the corners, inputs or samples that the row runs, and the next column names where it fell.
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
@@ -90,26 +93,30 @@ runs, and the next column names where it fell.
 | int2_swing | <= 0.4 V | 0.243 V | extracted, whole modulator | tt, vin = -0.21 V | met |
 | peak_tracking | <= 0.5 %FS | 0.159 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
 | power | <= 0.6 mW | 0.296 mW | extracted, whole modulator | tt, vin = 0 | met |
-| sndr | >= 78 dB | none | model, not built | | pending |
-| overload_free | >= -3 dBFS | none | model, not built | | pending |
-| sndr_ripple (stretch) | >= 74 dB | none | model, not built | | pending (key `sndr-ripple`) |
+| sndr | >= 78 dB | 78.65 dB | model | ss_hot | met, 0.65 dB margin |
+| overload_free | >= -3 dBFS | -1.3 dBFS | model, thresholds moved 3 sigma both ways | ss_hot | met |
+| sndr_ripple (stretch) | >= 74 dB | 78.65 dB | model, 20 mV at 10 kHz | ss_hot | printed, met |
 | model_agreement | <= 0.5 %FS | none | model against the transistor modulator, not built | | pending |
-| dwa_bench | 0 failures | none | logic bench, not written | | pending |
-| dwa_reset | 0 unknown outputs | none | Icarus reset test, not written | | pending |
-| dwa_setup_slack | >= 0 ns | none | OpenROAD flow, not run | | pending |
-| dwa_hold_slack | >= 0 ns | none | OpenROAD flow, not run | | pending |
-| dwa_route | 0 violations | none | OpenROAD flow, not run | | pending |
+| dwa_bench | 0 failures | 0 | logic bench in Icarus, 36,586 checks | | met |
+| dwa_reset | 0 unknown outputs | 0 | Icarus reset test, 228 output bits | | met |
+| dwa_setup_slack | >= 0 ns | 0.381 ns | routed logic, 5% derate | slow Liberty | met |
+| dwa_hold_slack | >= 0 ns | 0.109 ns | routed logic, 5% derate | fast Liberty | met |
+| dwa_route | 0 violations | 0 | routed logic | | met |
 
-The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation, LVS with 73
-devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked DC-gain row at
-61.8 dB (ss_hot, extracted).
+The model's `sndr` by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_hot) and 79.4 dB
+(ff_cold). `model_agreement` has no bench yet, because a `model_match` run at each corner would add
+about 3,000 CPU s to CI (`signoff/pending`). Outside CI, `make plots` on this run's folder compared
+the model's loop estimate at each of the 20 `mod_dc` points with the transistor modulator's, and
+found at most 0.031 %FS between them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation,
+LVS with 73 devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked
+DC-gain row at 61.8 dB (ss_hot, extracted).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
 | ota1_noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
-| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.171 %FS | extracted, 30 fixed-seed samples | tt | met |
+| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.172 %FS | extracted, 30 fixed-seed samples, 8 measured clocks | tt | met |
 | ota1_dc_gain_hot_bcs | >= 55 dB | 58.2 dB | extracted | ss, 1.08 V, 105 C, bcs | met |
 | ota1_settling_hot_bcs | <= 70 ns | 40.5 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
 | bias_startup_hot_bcs | <= 10 us | 2.27 us | extracted (OTA branches as load) | ss, 1.08 V, 105 C, bcs | met |
@@ -117,18 +124,28 @@ The project's own rows, from the same run:
 | bias_startup_cold_wcs | <= 10 us | 4.41 us | extracted (OTA branches as load) | ss, 1.08 V, -40 C, wcs | met |
 | powerup_clocks | <= 20 clocks | 1 | extracted, whole modulator | tt and ss_cold | met |
 | dac_code_agreement | 0 clocks | 0 | extracted, whole modulator, 20 runs | all | met |
-| comparator_decision | <= 3 ns at 1 mV | 2.31 ns | schematic | ss_hot | met |
-| comparator_offset | sigma <= 5 mV | 3.88 mV | schematic, 30 fixed-seed samples | tt | met |
+| ramp_dac_agreement | 0 clocks | 0 | extracted, whole modulator on a -0.45 to +0.45 V ramp, 62 clocks | tt | met |
+| ramp_tracking | <= 0.5 %FS | 0.235 %FS | extracted, whole modulator on the ramp | tt | met |
+| comparator_decision | <= 3 ns at 1 mV | 2.12 ns | schematic, inside the quantizer | ss_hot | met |
+| comparator_offset | sigma <= 5 mV | 4.61 mV | schematic, inside the quantizer, 30 fixed-seed samples | ss_cold, middle comparator | met |
+| comparator_offset_low | sigma <= 5 mV | 3.45 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
+| comparator_offset_high | sigma <= 5 mV | 3.74 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
 | clock_edges | <= 0.5 ns | 0.433 ns | schematic | ss_hot | met |
 | clock_gap | >= 2 ns | 3.45 ns | schematic | ss_hot | met |
 | dac_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
 | chopper_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
 | chopper_period | 390.5 to 390.75 ns | 390.625 ns | schematic | all corners | met |
 | chopper_delay | <= 2.5 ns | 1.53 ns | schematic | ss_hot | met |
-| quantizer_low_threshold | -0.45 to -0.35 V | -0.4125 to -0.3875 V | schematic | tt and ff_cold, ss_cold | met |
-| quantizer_mid_threshold | -0.02 to 0.02 V | 0.0025 V | schematic | all corners | met |
-| quantizer_high_threshold | 0.35 to 0.45 V | 0.3875 to 0.4125 V | schematic | ss_cold, tt and ff_cold | met |
-| quantizer_top_plate | >= -0.1 V | -0.030 V | schematic | ff_cold | met |
+| quantizer_low_threshold | -0.45 to -0.35 V | -0.4375 to -0.3844 V | schematic, inside the quantizer | ss_hot, ss_cold | met |
+| quantizer_mid_threshold | -0.02 to 0.02 V | 0.0006 V | schematic, inside the quantizer | ff_cold | met |
+| quantizer_high_threshold | 0.35 to 0.45 V | 0.3855 to 0.4124 V | schematic, inside the quantizer | ss_cold, ff_cold | met |
+| quantizer_top_plate | >= -0.1 V | -0.028 V | schematic, inside the quantizer | ff_cold | met |
+
+The comparator rows run the three comparators inside the quantizer with the clock generator's
+phases (`comp_quant`, review finding FC-6); outside it, with the bottom-plate switches held on, the
+offset sigma was 3.88 mV (`doc/notes/comparator-in-quantizer.md`). At ss_hot the lower comparator
+sits 37.5 mV below its nominal threshold at y, and its search closed a bracket inverted by
+1.03 mV at the comparator, a sign of hysteresis that the model takes as 4.9 mV at y.
 
 `int1_swing` has at least the 10% margin that review finding FC-5 asked for (0.36 V) at every
 corner: the largest x1 over the five levels is 0.289 V (tt), 0.243 V (ss_cold), 0.272 V (ff_cold)
@@ -153,7 +170,10 @@ make layout  # OTA1's GDS from the kit's PCells, in build/layout/ota1.gds
 make test    # what CI runs: unit tests, then the sign-off of OTA1 and of the modulator
 ```
 
-`make picture` redraws `doc/ota1_layout.png` from the GDS.
+`make picture` redraws `doc/ota1_layout.png` from the GDS, and `make plots` redraws the datasheet's
+plots from the last sign-off run (it installs matplotlib from `requirements-plots.txt`, which CI
+does not need). `make sine` runs the transistor modulator on a -6 dBFS sine for 4112 clocks, 14 to
+18 hours of one core, and records its SNDR in `doc/transistor_sine.txt`.
 
 `make sim VIN=-0.21` picks another DC input. `make tables` regenerates the gm/ID and on-resistance
 tables in `sizing/tables/`.
@@ -165,6 +185,8 @@ tables in `sizing/tables/`.
 | `signoff` | The project's sign-off command (`signoff run signoff/vindsm.toml`). It is required, and only its verdict SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 with XSPICE and `vlnggen` | All simulation, and the d_cosim co-simulation of the logic |
 | Verilator | Compiles `rtl/dwa.sv` for d_cosim |
+| Icarus Verilog 13 | The DWA logic's self-checking testbench and its reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | The stock flow that places and routes the DWA logic for ihp-sg13g2, and OpenSTA for its slack |
 | IHP SG13G2 PDK in `$PDK_ROOT` | Device models |
 | Python 3 with numpy, numba and pytest | Post scripts, the behavioural model and their tests, installed by `make venv` into `.venv` |
 | Python with the `klayout` module (`$PYTHON_EXE`) | Runs `layout/ota1.py` and `layout/picture.py` with the kit's PCells |
@@ -191,6 +213,30 @@ object of those fields (`null` stands for an infinite gain or slew rate).
 prints each figure as `name = value`, reports its progress on stderr, and exits with 1 on a missing
 or bad file. `tests/cases/model_example.json` holds example values of the size that the block rows
 give, not the output of a bench run.
+
+### Parameters from block runs
+
+The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1)
+runs these decks at its corner through the corner's models and netlists, builds the parameters,
+writes them to `parameters.json` in its run folder for the datasheet's plots, and prints the
+figures. About 530 s of one core at tt.
+
+| Term | Block run |
+|---|---|
+| kT/C and a1 | `model_passives`: the sampling unit and integrating capacitor, sizes read from `design/integrator1.sp`, at the corner's temperature |
+| Reference drop | `model_passives`: ladder current through the two 20 ohm reference sources |
+| OTA1 noise | `ota1_noise` and its post script, chopped flicker plus sampled white, an estimate from .noise |
+| Finite gain | `ota1_gain` and `ota2_gain`, lowest gain over +-0.4 V |
+| Settling | `ota1_settle`, its 0.1% time taken as linear settling |
+| Comparator thresholds and hysteresis | `comp_quant` without mismatch, the widest inverted bracket as hysteresis |
+| Offset, gain error, distortion | `int1_transfer` at five DC levels, fitted (`doc/notes/integrator1-transfer.md`) |
+| Supply ripple | `int1_transfer` at zero input on a supply 20 mV higher, clock and DAC drive levels following it |
+| DAC mismatch | one fixed draw at the kit's cap_cmim sigma for the unit's area |
+
+Two terms are not simulated at the corner: the comparator offset sigma (4.61 mV, the largest of the
+30-sample `comp_quant` runs at tt and ss_cold, times the adder's 4.9) and the clock jitter (10 ps
+rms of the external clock, since ngspice's devices make no noise in a transient). Both stand in
+`signoff/pending` under `model-noise-terms`.
 
 | Figure | Definition |
 |---|---|
@@ -229,7 +275,20 @@ a failing one. `bias_without_startup.patch` removes the bias start-up pull-down,
 then finds no start-up at ss_cold (schematic: in the faults check of the CI run of commit 299b7dd the
 patched core settled at 0.22 nA after a 1 us supply ramp and 0.33 nA after a 100 us ramp).
 `resistor_link_swapped.patch` links the rppd segments of OTA1's resistors at the wrong heads, and
-LVS of `signoff/ota1.toml` must fail.
+LVS of `signoff/ota1.toml` must fail. `dwa_pointer_modulo4.patch` lets the DWA pointer wrap modulo
+4, and `dwa_bench` must count failures (4201 in a run outside CI). The fault that must move a
+figure of the model is not planted yet (`fault-circuit-model` in `signoff/pending`).
+
+The DWA logic has three command benches without corners. `dwa_bench` (`benches/dwa_bench.sv` in
+Icarus) checks `rtl/dwa.sv` against a reference model of its own over every count sequence through
+the pointer wrap, every comparator pattern with bubbles (the logic counts every comparator that is
+high), decision-valid rising late in every order, and resets in mid-run. `dwa_reset` starts the
+clock, reset and comparator inputs unknown and counts output bits that stay unknown after reset.
+`dwa_flow` (`benches/dwa_flow.sh`) runs the kit's stock flow on the logic with the constraints in
+`flow/dwa/`: phase 1 as the clock, a 2.0 ns `set_max_delay` from the comparator and valid inputs to
+the DAC selection (the logic's share of the decision path at ss_cold is 3 ns), and then times the
+routed result with OpenSTA at the slow and fast corners with a 5% derate
+(`doc/notes/dwa-logic.md`).
 
 `signoff/ota1.toml` signs off the drawn OTA1 as a block of kind analog: DRC, LVS, extraction and the
 locked DC-gain row of `signoff/ota1.limits.toml` on the extracted netlist at every corner. `make
@@ -257,17 +316,16 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 101 minutes (6068 s) on
-commit cba9d20, on 2026-12-25: under the 120 minutes that CI may take, but over the 60 it should
-stay under and three times the 30 it aims at. The run of commit c52c798, before the bias start-up
-bench held its slow ramp under 2 ns steps, took 90 minutes (5424 s), and the figures of this
-paragraph are from that run. The modulator's spec check took about 75 minutes and
-its faults check 629 s. The 20 `mod_dc` runs and 2 `mod_peak` runs of 78 clocks took 913 to 1228 s
-of transient analysis each, eight runs at a time, and the two `mod_powerup` runs 1611 and 1707 s:
-about 26,500 of some 37,600 CPU s. A whole-modulator clock costs 12 to 16 CPU s with the
-chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1 (`doc/notes/modulator-timestep-trtol.md`).
-`doc/notes/ci-run-time.md` records the attempts to shorten CI and why it stays open, and
-`doc/notes/modulator-run-time.md` why the decks run 12 + 64 clocks.
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 90 minutes (5430 s) on
+commit 6d2c4c6, on 2026-12-25: under the 120 minutes that CI may take, but over the 60 it should
+stay under and three times the 30 it aims at. The modulator's spec check took 4755 s and its faults
+check 590 s. The runs add up to about 37,600 CPU s. The 20 `mod_dc` runs of 78 clocks took 19,560 s,
+`bias_startup` 4,199 s, `comp_quant` 2,938 s over 64 runs, the two `mod_powerup` runs 2,779 s, the
+four `model` runs 1,860 s and the two `mod_peak` runs 1,728 s. A whole-modulator clock costs 11 to
+16 CPU s with the chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1
+(`doc/notes/modulator-timestep-trtol.md`). `doc/notes/ci-run-time.md` records the attempts to
+shorten CI and why it stays open, and `doc/notes/modulator-run-time.md` why the decks run 12 + 64
+clocks.
 
 ## Layout of the repository
 
@@ -279,6 +337,7 @@ chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1 (`doc/notes/modulator
 | `model/` | Behavioural model and the SNDR measurement |
 | `sizing/` | gm/ID and transmission-gate sweeps, their generator and tables |
 | `layout/` | OTA1 layout script and the picture generator |
+| `flow/dwa/` | Design configuration, constraints and scripts of the DWA logic's stock flow |
 | `signoff/` | Sign-off configurations, locked limits, pending list |
 | `tests/` | Tests of the post scripts; planted-fault patches in `tests/cases/` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Datasheet and its plot generator, design review table and design notes |

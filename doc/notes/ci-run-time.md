@@ -160,14 +160,28 @@ rounds of about 750 s where they now run in one.
 
 ## Still open
 
-CI passed in 90 minutes on commit c52c798 and in 101 minutes (6068 s) on commit cba9d20, whose
-`bias_startup` holds its 100 us ramp under 2 ns steps (`doc/notes/bias-startup-cold-wcs.md`): under
-the 120 minutes that CI may take, and over the 60 it should stay under. The faults check, four `bias_startup` runs of
-the patched bias, took 801 s in that run against 629 s. The whole-modulator runs that the locked rows (five DC levels at four corners,
-two peak levels at tt) and the power-up row ask for are 26,500 of the 37,600 CPU s, 55 minutes on 8
-cores alone. CI under 60 minutes needs a whole-modulator clock near 6 CPU s, against 12 to 16 now;
-shorter windows would thin the swing rows further. The kit's PSP103 Verilog-A source calls no
-`$limit`, so its Newton iterates get no voltage limiting, which fits the stops at longer steps but
-was not measured inside the simulator. Four attempts are recorded above (the block-bench steps and
-order, five looser time-step settings, trapezoidal integration, the shorter window with the loop
-estimate). The `ci-time` row in `signoff/pending` holds the item, with 90 minutes as its best figure.
+CI passed in 90 minutes (5430 s) on commit 6d2c4c6, with the model, the DWA logic, `comp_quant`
+and `mod_ramp` added and `quant_levels` and `comp_offset` taken out: 4755 s of spec check and
+590 s of faults check. From its run folders:
+
+| Bench | Runs | CPU s in all |
+|---|---|---|
+| `mod_dc` | 20 | 19,560 |
+| `bias_startup` | 6 | 4,199 |
+| `comp_quant` | 64 | 2,938 |
+| `mod_powerup` | 2 | 2,779 |
+| `model` | 4 | 1,860 |
+| `mod_peak` | 2 | 1,728 |
+| `int1_offset` | 30 | 1,226 |
+| `mod_ramp` | 1 | 676 |
+| the other benches | 68 | 2,588 |
+
+About 37,600 CPU s in all, as in the CI of c52c798. The 25 whole-modulator runs take about 24,700
+of them, 51 minutes on 8 cores alone. CI under 60 minutes needs a whole-modulator clock near 6 CPU s,
+against 11 to 16 now; shorter windows would thin the swing rows further. The kit's PSP103 Verilog-A
+source calls no `$limit`, so its Newton iterates get no voltage limiting, which fits the stops at
+longer steps but was not measured inside the simulator. Four attempts are recorded above (the
+block-bench steps and order, five looser time-step settings, trapezoidal integration, the shorter
+window with the loop estimate). The `ci-time` row in `signoff/pending` holds the item, with
+90 minutes as its best figure. `model_match` (a whole-modulator run at each corner) and a third
+fault wait for room.

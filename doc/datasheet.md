@@ -1,0 +1,180 @@
+# vindsm datasheet
+
+vindsm is the analog front end of a sensor ADC for a microcontroller in IHP SG13G2: a second-order,
+switched-capacitor delta-sigma modulator with a 2-bit flash quantizer and a three-element feedback
+DAC whose elements rotate by data-weighted averaging (DWA). It samples a differential input at
+5.12 MHz, delivers a 2-bit code each clock, and is designed for 78 dB SNDR in a 20 kHz band at
+OSR 128 from the shared 1.2 V supply. You add the decimation filter, the references and the clock.
+
+Four choices set the design apart:
+
+- The first integrator's OTA is chopped at fs/2 inside its own folded cascode, so its flicker noise
+  and offset leave the band. The offset is reported untrimmed and needs no calibration.
+- The loop is a cascade of integrators with feedforward, and the input also feeds the quantizer.
+  The signal transfer function is one, so the integrators carry only shaped quantization noise and
+  the OTAs' nonlinearity stays out of the signal path.
+- The quantizer adds u, x1 and x2 on capacitors whose top plates sit near refn, so its three
+  PMOS-input comparators never work at mid-rail, the headroom risk at 1.08 V and -40 C.
+- The DAC is the first integrator's sampling capacitor, so it adds no kT/C noise of its own, and the
+  DWA logic is synthesised SystemVerilog that waits for every comparator's decision before it
+  drives the DAC.
+
+## Block diagram
+
+```
+           phi1 phi2                       refp refn
+              |                              |
+          [clockgen]--p1,p1d,p2,p2d,p2late,clkc--> every switch
+              | p2d
+          [chopgen]--chop1, chop2, toggling as p2d falls
+              |
+              v
+ inp/inn --+--[integrator1: ota1 chopped, Cs1 = DAC]--x1--[integrator2: ota2]--x2
+           |        ^                          |                      |
+           |        | hi/lo (3 elements)       v                      v
+           +------------------------------> [quantizer: adder 1 : 2 : 1.4,
+                    |                        ladder, 3 comparators]
+                [dacdrv x3] <-- sel, ready -- [dwa logic] <-- t[2:0], valid[2:0]
+                                                   |
+ [bias] --> ota1, ota2                            code[1:0]
+```
+
+The loop equations are y = u + 2 x1 + 1.4 x2 at the quantizer, x1 += 0.5 (u - v) and x2 += 0.5 x1,
+with the output v at -0.6, -0.2, +0.2 or +0.6 V and thresholds at -0.4, 0 and +0.4 V of y.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| `inp`, `inn` | input | Differential input, 0.6 V common mode, 0.6 V differential full scale |
+| `refp`, `refn` | input | 0.9 V and 0.3 V references |
+| `phi1`, `phi2` | input | Two-phase non-overlapping clock, 5.12 MHz |
+| `rst_n` | input | Logic reset, active low, released in phase 1 |
+| `code1`, `code0` | output | Output code, binary 0 to 3 for -0.6 V to +0.6 V, registered at the rising edge of phase 1 |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Input source resistance | 1 kohm per side, as simulated |
+| Reference source resistance | 20 ohm each (a reference buffer's output), as simulated |
+| Clock | 195.3 ns period, phases high for 92.6 ns, 0.5 ns edges through 100 ohm |
+| Full scale | 0.6 V differential; -6 dBFS is a 0.3 V peak sine |
+| Reset | Held for at least one clock after the supply and the bias have settled (10 us after a 1 us ramp is simulated) |
+
+## Performance
+
+Every figure below comes from the clean-clone CI run of commit 6d2c4c6 (2026-12-25), which ran
+`signoff run` on both configurations. "Extracted" means OTA1 as drawn and extracted, with every
+other block from its schematic. "Schematic" means a bench without OTA1. "Model" means the
+behavioural model of `model/` with each parameter from a block simulation at the same corner, the
+blocks again with OTA1 extracted. Each figure is the worst over the corners, inputs or samples of
+its row.
+
+| Quantity | Limit | Figure | Source | Worst at |
+|---|---|---|---|---|
+| SNDR at -6 dBFS, 20 kHz | >= 78 dB | 78.65 dB | model | ss_hot |
+| Overload-free input, thresholds moved 3 sigma | >= -3 dBFS | -1.3 dBFS | model | ss_hot |
+| SNDR with 20 mV of 10 kHz supply ripple | >= 74 dB (goal) | 78.65 dB | model | ss_hot |
+| DC tracking, mean code minus input, up to -6 dBFS | <= 0.5 %FS | 0.186 %FS | extracted | ss_cold, -0.3 V |
+| DC tracking at -3 dBFS | <= 0.5 %FS | 0.159 %FS | extracted | tt, -0.424 V |
+| Integrator 1 swing, DC up to -6 dBFS | <= 0.4 V | 0.289 V | extracted | tt, -0.21 V |
+| Integrator 2 swing, DC up to -6 dBFS | <= 0.4 V | 0.243 V | extracted | tt, -0.21 V |
+| Untrimmed input offset, mean and 3 sigma | within +-0.5 %FS | see below | extracted, 30 samples | tt |
+| Power, supply and references | <= 0.6 mW | 0.296 mW | extracted | tt |
+| Clocks to convert after power-up | <= 20 | 1 | extracted | tt and ss_cold |
+| OTA1 settling to 0.1% of a full reference step | <= 70 ns | 58.5 ns | extracted | ss_hot |
+| OTA1 phase margin | >= 60 deg | 87.2 deg | extracted | ff_cold |
+| OTA1 DC gain over +-0.4 V | >= 55 dB | 61.8 dB | extracted | ss_hot |
+| OTA1 differential PSRR at 10 kHz | >= 50 dB | 78.6 dB | extracted, 30 samples | tt |
+| OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted | ss_hot |
+| Comparator offset sigma inside the quantizer | <= 5 mV | 4.61 mV | schematic, 30 samples | ss_cold, middle comparator |
+| Comparator decision at 1 mV inside the quantizer | <= 3 ns | 2.12 ns | schematic | ss_hot |
+| Bias start-up | <= 10 us | 4.26 us | extracted | ss_cold |
+| DWA logic, slow corner setup slack with 5% derate | >= 0 ns | 0.381 ns | routed logic | slow Liberty |
+| DWA logic, fast corner hold slack with 5% derate | >= 0 ns | 0.109 ns | routed logic | fast Liberty |
+
+The model's SNDR by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_hot) and 79.4 dB
+(ff_cold). Over 16 fixed draws of DAC unit and adder capacitor mismatch at the kit's sigma the
+SNDR spreads by 0.39 to 0.47 dB (one sigma), and its lowest draw at ss_hot is 77.8 dB, so the
+margin at 105 C is thin. The model's agreement with the transistor modulator on the mean code is
+not shown yet (`signoff/pending`).
+
+## Untrimmed offset
+
+Integrator 1's input offset over 30 fixed-seed mismatch samples at tt is reported untrimmed, mean
+and 3 sigma, by the row `int1_offset`: -0.17 %FS at its worst, against the +-0.5 %FS that the DC
+tracking allows. Chopping OTA1 at fs/2 removes the OTA's own offset, and what is left comes from
+charge injection and the switches. Without mismatch, integrator 1's error at zero input is -0.72 mV
+(-0.12 %FS) at tt in the model bench's `int1_transfer` run, and the DC tracking figures above carry
+it.
+
+## Noise budget
+
+The model gives each term's in-band power with that term alone on, less the ideal loop's. Small
+terms sit at the resolution of about 3e-11 V2 that the ideal loop's own third harmonic sets, and can
+read negative.
+
+| Term | Plan (V2) | Model, tt (V2) | Model, ss_hot (V2) |
+|---|---|---|---|
+| Quantization (ideal loop, harmonic included) | 0.6e-10 | 1.44e-10 | 1.46e-10 |
+| kT/C of integrator 1 | 1.3e-10 (1.6e-10 hot) | 1.44e-10 | 1.51e-10 |
+| OTA1 noise, chopped flicker and sampled white | 1.2e-10 | 0.55e-10 | 0.64e-10 |
+| Integrator 1 distortion | 0.6e-10 | 0.51e-10 | 0.06e-10 |
+| Comparator thresholds and hysteresis | part of 0.4e-10 | 0.80e-10 | 2.66e-10 |
+| Finite gain of both integrators | part of 0.4e-10 | 0.10e-10 | 0.01e-10 |
+| DAC mismatch after DWA | part of 0.4e-10 | 0.08e-10 | 0.07e-10 |
+| Supply ripple, 20 mV at 10 kHz | | 0.12e-10 | 0.28e-10 |
+| Settling, jitter, reference drop, input error | part of 0.4e-10 | under 0.2e-10 each | under 0.2e-10 each |
+
+The ideal loop is not free of distortion: at -6 dBFS its quantization error carries a third
+harmonic near -86 dBc, so it reaches 84 dB, not the 89 dB of the plan. At ss_hot the lower
+comparator sits 37.5 mV below its nominal threshold at y and shows at least 4.9 mV of hysteresis
+(the widest inverted bracket of its search), and that term takes most of the margin there.
+
+## Plots
+
+![Output spectrum](spectrum.png)
+
+Output spectrum of the model at -6 dBFS, 6.48 kHz, 65536 clocks, Hann window, at tt and at the
+corner of lowest SNDR.
+
+![SNDR against amplitude](sndr_amplitude.png)
+
+SNDR in 20 kHz against input amplitude from the model, with the -6 dBFS test level and the
+overload-free level marked. The curve is not smooth above -15 dBFS: the 2-bit quantizer's own
+error carries harmonics whose level depends on the amplitude, and near -10 dBFS the SNDR dips to
+about 70 dB at tt. The peak is 87.4 dB at tt and 86.1 dB at ss_hot, close to the overload-free
+level.
+
+![DC tracking](dc_tracking.png)
+
+DC tracking error (mean output minus input) from the model's loop estimate over 64 clocks, with
+the whole-modulator transistor runs of `mod_dc` as points and the +-0.5 %FS limit.
+
+![OTA1 loop gain](ota1_loop_gain.png)
+
+OTA1's differential loop gain in the integrating phase, extracted OTA1 in its integrator network.
+
+![OTA1 layout](ota1_layout.png)
+
+OTA1 as drawn from the kit's PCells, 6967 um2.
+
+The plots are made by `make plots` (`doc/plots.py`) from the sign-off run's folder.
+
+## Transistor sine
+
+`make sine` runs the whole transistor modulator at tt on a -6 dBFS sine and records its SNDR in
+`doc/transistor_sine.txt`. An in-band spectrum needs at least 2048 clocks, and a clock costs 12 to
+16 s of one core, so the default of 4112 clocks takes 14 to 18 hours. It has not been run yet, and
+no transistor SNDR stands beside the model's.
+
+## Using the IP
+
+Drive the input from a source of 1 kohm or less per side and hold the references within the 20 ohm
+that was simulated. The ladder draws 8.5 uA at tt (12 uA at ff_cold), which drops refp - refn by
+0.34 mV through 20 ohm sources. Release `rst_n` in phase 1, after the bias has started. The code
+is registered at the rising edge of phase 1.
