@@ -163,7 +163,7 @@ OTA1's differential loop gain in the integrating phase, extracted OTA1 in its in
 
 OTA1 as drawn from the kit's PCells, 6967 um2.
 
-The plots are made by `make plots` (`doc/plots.py`) from the sign-off run's folder.
+The plots were made by `make plots` (`doc/plots.py`) from the folder of the CI run of 6d2c4c6.
 
 ## Transistor sine
 
