@@ -251,10 +251,12 @@ figures name the runs that made them; the rows' figures in CI are in the README'
        extracted OTA1 a DC run at -0.21 V stopped the same way after 100 clocks.
      - Serious
      - A 1 TOhm shunt on every node let that run finish, but CI then stopped 8 of 20 DC runs at
-       every corner, with the schematic OTA1 too. The DC decks now keep XSPICE's trtol of 1 in
-       place of 7, and the runs that had stopped ran through at twice the time points
-       (doc/notes/modulator-timestep-trtol.md). The sine bench comes with the behavioural model.
-     - Still open, listed as ``fc4-sine-timestep`` in ``signoff/pending``.
+       every corner, with the schematic OTA1 too. The decks now keep XSPICE's trtol of 1 in place
+       of 7, and the runs that had stopped ran through at twice the time points. The review's sine,
+       run again at tt with trtol 1 on the present circuit, ran its 600 clocks to the end with
+       every integrator step following its code (doc/notes/modulator-timestep-trtol.md).
+     - ``ramp_dac_agreement`` and ``ramp_tracking`` on ``mod_ramp``: the whole modulator at tt on a
+       -0.45 to +0.45 V ramp through every threshold, which must reach its end.
    * - FC-5
      - At each charge transfer x1 first moved about 0.23 V the wrong way, so ``int1_swing`` passed
        by 11 mV.

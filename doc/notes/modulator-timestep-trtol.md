@@ -59,8 +59,17 @@ so gave 84,643 rows with no repeated time and the same figures as in CI. `benche
 keeps the later of two rows with the same time and fails a record whose time goes back (tests in
 `tests/test_mod_post.py` and `tests/test_powerup_post.py`).
 
-The -6 dBFS sine run of review finding FC-4 stopped in the same way with the old settings; it comes
-with the behavioural model and stays listed in `signoff/pending`.
+The -6 dBFS sine run of review finding FC-4 stopped in the same way with the old settings. Taken
+again at tt with trtol 1 (the `mod_dc` deck of the CI run of cba9d20 with a 15 kHz, 0.3 V peak
+sine in place of the DC source, 600 clocks, by hand with ngspice 45 on 2026-12-25, extracted OTA1),
+it ran to its end: 490,894 time points in 11,433 s of transient analysis, no clock whose
+integrator 1 step disagrees with the registered code by more than 50 mV after the first 12, x1 up
+to 0.299 V and x2 up to 0.277 V, and a loop estimate of 24.96 mV over the run against a mean input
+of 25.69 mV (the -0.12 %FS offset). The review's run had stopped after about 386 clocks, on the first
+circuit and with trtol 7. The stop does not recur with trtol 1 and the present circuit; which of
+the two changes mended it was not separated, and trtol 7 was not run again on the sine. The row
+`ramp_dac_agreement` keeps a whole-modulator run through every threshold in CI: a -0.45 to +0.45 V
+ramp at tt that must reach its end.
 
 *Source: the run decks that `signoff run` wrote in the CI run above, run again by hand with
 ngspice 45 on 2026-12-24 with the changes named; figures from `benches/mod_post.py`. Extracted
