@@ -207,8 +207,9 @@ while finished eq 0
   end
 
   * count a timing clock that decides against the aim or leaves the SR latch as it was
-  * A comparator with hysteresis wider than the 1 mV overdrive does so; its decision is still
-  * timed, and the hysteresis is reported from its bracket.
+  * A comparator with hysteresis wider than the 1 mV overdrive does so. Its decision is still timed
+  * and printed on its own, but it is not a decision at 1 mV, so the slowest of the three is then
+  * not given; the hysteresis is reported from the comparator's bracket.
   if checking
     if high ne expect_high or high eq previous_high
       let against = against + 1
@@ -380,7 +381,11 @@ echo "clocks run: $&clocks_run"
 echo "timing_against_aim = $&against"
 if failed eq 0
   echo "offset_mv = $&worst_offset"
-  echo "t_decide_ns = $&worst_decide"
+  if against eq 0
+    echo "t_decide_ns = $&worst_decide"
+  else
+    echo "t_decide_ns = decided_against_aim"
+  end
 else
   echo "offset_mv = search_failed"
   echo "t_decide_ns = search_failed"

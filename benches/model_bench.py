@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model_blocks import BlockError, environment, need, simulate  # noqa: E402
 from model import figures  # noqa: E402
+from model.loop import thresholds  # noqa: E402
 from model.parameters import ModelError, Parameters, checked  # noqa: E402
 from model.sndr import SndrError  # noqa: E402
 
-DAC_UNITS = 3
 SUPPLY_STEP_V = 0.02
 RIPPLE_AMPLITUDE_V = 0.02
 SETTLING_TOLERANCE = 1e-3
@@ -32,7 +32,6 @@ JITTER_S = 10e-12
 # a run at one corner, so the figure is carried here.
 COMPARATOR_SIGMA_V = 4.61e-3
 ADDER_DIVISION = 4.9
-NOMINAL_THRESHOLDS_V = (-0.4, 0.0, 0.4)
 
 # DAC patterns of int1_transfer whose average equals each input: element k high in the first (a)
 # and second (b) pair of every four clocks. The code toggles at every level and is the higher one
@@ -72,58 +71,59 @@ def measure_blocks(settings):
 
     # Measure integrator 1's capacitors as drawn, and the ladder's reference drop
     sizes, blocks["dac_units"] = integrator_capacitors()
-    figures = simulate("benches/model_passives.sp", folder / "passives", settings, sizes)
+    printed = simulate("benches/model_passives.sp", folder / "passives", settings, sizes)
     blocks["unit_ff"], blocks["integrating_ff"], blocks["reference_drop_v"] = need(
-        figures, ["unit_ff", "integrating_ff", "reference_drop_v"], "model_passives")
+        printed, ["unit_ff", "integrating_ff", "reference_drop_v"], "model_passives")
 
     # Measure both OTAs' gain and integrator 1's settling
-    figures = simulate("benches/ota1_gain.sp", folder / "ota1_gain", settings)
-    blocks["ota1_gain_db"], = need(figures, ["a0_min_db"], "ota1_gain")
-    figures = simulate("benches/ota2_gain.sp", folder / "ota2_gain", settings)
-    blocks["ota2_gain_db"], = need(figures, ["a0_min_db"], "ota2_gain")
-    figures = simulate("benches/ota1_settle.sp", folder / "ota1_settle", settings)
-    blocks["settle_ns"], = need(figures, ["settle_ns"], "ota1_settle")
+    printed = simulate("benches/ota1_gain.sp", folder / "ota1_gain", settings)
+    blocks["ota1_gain_db"], = need(printed, ["a0_min_db"], "ota1_gain")
+    printed = simulate("benches/ota2_gain.sp", folder / "ota2_gain", settings)
+    blocks["ota2_gain_db"], = need(printed, ["a0_min_db"], "ota2_gain")
+    printed = simulate("benches/ota1_settle.sp", folder / "ota1_settle", settings)
+    blocks["settle_ns"], = need(printed, ["settle_ns"], "ota1_settle")
 
     # Estimate OTA1's in-band noise from .noise
-    figures = simulate("benches/ota1_noise.sp", folder / "ota1_noise", settings,
+    printed = simulate("benches/ota1_noise.sp", folder / "ota1_noise", settings,
                        post="benches/ota1_noise_post.py")
-    blocks["flicker_v2"], blocks["white_v2"] = need(figures, ["flicker_v2", "white_v2"], "ota1_noise")
+    blocks["flicker_v2"], blocks["white_v2"] = need(printed, ["flicker_v2", "white_v2"], "ota1_noise")
 
     # Find the quantizer thresholds at y, the comparators inside the quantizer
-    figures = simulate("benches/comp_quant.sp", folder / "comp_quant", settings)
-    blocks["thresholds_v"] = need(figures, ["thr0_v", "thr1_v", "thr2_v"], "comp_quant")
-    widths = need(figures, ["hysteresis0_y_mv", "hysteresis1_y_mv", "hysteresis2_y_mv"], "comp_quant")
+    printed = simulate("benches/comp_quant.sp", folder / "comp_quant", settings)
+    blocks["thresholds_v"] = need(printed, ["thr0_v", "thr1_v", "thr2_v"], "comp_quant")
+    widths = need(printed, ["hysteresis0_y_mv", "hysteresis1_y_mv", "hysteresis2_y_mv"], "comp_quant")
     blocks["hysteresis_v"] = max(widths) * 1e-3
 
     # Sweep integrator 1's transfer over the input range, then once more on a higher supply
-    errors = []
+    blocks["transfer_errors_v"] = {}
     for level, (_, pattern) in TRANSFER_LEVELS.items():
-        figures = simulate("benches/int1_transfer.sp", folder / f"int1_transfer_{level:+.1f}", settings,
+        printed = simulate("benches/int1_transfer.sp", folder / f"int1_transfer_{level:+.1f}", settings,
                            dict(vin=level, **pattern))
-        errors.append(need(figures, ["error_v"], f"int1_transfer at {level} V")[0])
-    blocks["transfer_levels_v"] = list(TRANSFER_LEVELS)
-    blocks["transfer_errors_v"] = errors
-    figures = simulate("benches/int1_transfer.sp", folder / "int1_transfer_supply", settings,
+        blocks["transfer_errors_v"][level], = need(printed, ["error_v"], f"int1_transfer at {level} V")
+    printed = simulate("benches/int1_transfer.sp", folder / "int1_transfer_supply", settings,
                        dict(vin=0.0, vdd=round(vdd + SUPPLY_STEP_V, 6), **TRANSFER_LEVELS[0.0][1]))
-    blocks["supply_error_v"], = need(figures, ["error_v"], "int1_transfer on the higher supply")
+    blocks["supply_error_v"], = need(printed, ["error_v"], "int1_transfer on the higher supply")
     return blocks
 
 
-def transfer_polynomial(levels, errors):
-    """Offset, gain error and the second- and third-order terms of integrator 1's input error, with
-    the offset of the two-step family apart: five levels, five unknowns."""
+def transfer_polynomial(errors):
+    """Offset, gain error and the second- and third-order terms of integrator 1's input error, from
+    its error at each level of TRANSFER_LEVELS, with the offset of the two-step family apart: five
+    levels, five unknowns."""
+    levels = list(TRANSFER_LEVELS)
     rows = [[1.0 if TRANSFER_LEVELS[level][0] == 1 else 0.0, 1.0 if TRANSFER_LEVELS[level][0] == 2 else 0.0,
              level, level**2, level**3] for level in levels]
-    offset, _, gain_error, second, third = np.linalg.solve(np.array(rows), np.asarray(errors))
+    offset, _, gain_error, second, third = np.linalg.solve(np.array(rows), [errors[level] for level in levels])
     return float(offset), float(gain_error), float(second), float(third)
 
 
 def model_parameters(settings, blocks):
     """Model parameters at this corner from the block figures."""
-    offset, gain_error, second, third = transfer_polynomial(blocks["transfer_levels_v"],
-                                                            blocks["transfer_errors_v"])
+    offset, gain_error, second, third = transfer_polynomial(blocks["transfer_errors_v"])
     rng = np.random.default_rng(MISMATCH_SEED)
-    unit_errors = tuple(float(value) for value in figures.dac_unit_sigma() * rng.standard_normal(DAC_UNITS))
+    unit_errors = tuple(float(value)
+                        for value in figures.dac_unit_sigma() * rng.standard_normal(blocks["dac_units"]))
+    nominal_v, _ = thresholds(Parameters())
 
     # Settling to 0.1% in settle_ns is taken as linear, which gives the time constant
     time_constant_s = blocks["settle_ns"] * 1e-9 / math.log(1 / SETTLING_TOLERANCE)
@@ -139,12 +139,12 @@ def model_parameters(settings, blocks):
         settling_time_s=SETTLING_TIME_S,
         dac_unit_errors=unit_errors,
         comparator_offsets_v=tuple(float(measured - nominal) for measured, nominal
-                                   in zip(blocks["thresholds_v"], NOMINAL_THRESHOLDS_V)),
+                                   in zip(blocks["thresholds_v"], nominal_v)),
         comparator_offset_sigma_v=ADDER_DIVISION * COMPARATOR_SIGMA_V,
         comparator_hysteresis_v=blocks["hysteresis_v"],
         jitter_s=JITTER_S,
         ripple_amplitude_v=RIPPLE_AMPLITUDE_V,
-        ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][2]) / SUPPLY_STEP_V,
+        ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][0.0]) / SUPPLY_STEP_V,
         input_offset_v=offset,
         input_gain_error=gain_error,
         distortion_c2_per_v=second,

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Block simulations for the behavioural model"""
+import math
 import os
 import re
 import subprocess
@@ -97,7 +98,8 @@ def simulate(deck, folder, settings, parameters=None, post=None):
 
 
 def read_figures(text, folder="."):
-    """The 'name = number' lines of a run; a name printed with a word in place of a number fails."""
+    """The 'name = value' lines of a run, each value a number or, where the run printed a word in
+    its place, that word."""
     figures = {}
     for line in text.split("\n"):
         match = FIGURE.match(line.strip())
@@ -106,13 +108,17 @@ def read_figures(text, folder="."):
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
-            raise BlockError(f"{folder}: {match.group(1)} = {match.group(2)} is not a number") from None
+            figures[match.group(1)] = match.group(2)
     return figures
 
 
 def need(figures, names, where):
-    """The named figures of a run, each of which must be there."""
+    """The named figures of a run, each of which must be there as a finite number."""
     missing = [name for name in names if name not in figures]
     if missing:
         raise BlockError(f"{where} printed no {', '.join(missing)}")
+    words = [f"{name} = {figures[name]}" for name in names
+             if isinstance(figures[name], str) or not math.isfinite(figures[name])]
+    if words:
+        raise BlockError(f"{where} printed {', '.join(words)}, not a number")
     return [figures[name] for name in names]

@@ -126,7 +126,7 @@ The project's own rows, from the same run:
 | dac_code_agreement | 0 clocks | 0 | extracted, whole modulator, 20 runs | all | met |
 | ramp_dac_agreement | 0 clocks | 0 | extracted, whole modulator on a -0.45 to +0.45 V ramp, 62 clocks | tt | met |
 | ramp_tracking | <= 0.5 %FS | 0.235 %FS | extracted, whole modulator on the ramp | tt | met |
-| comparator_decision | <= 3 ns at 1 mV | 2.12 ns | schematic, inside the quantizer | ss_hot | met |
+| comparator_decision | <= 3 ns at 1 mV | 1.92 ns, none at ss_hot | schematic, inside the quantizer | ss_cold | pending: at ss_hot the lower comparator's hysteresis exceeds the 1 mV overdrive |
 | comparator_offset | sigma <= 5 mV | 4.61 mV | schematic, inside the quantizer, 30 fixed-seed samples | ss_cold, middle comparator | met |
 | comparator_offset_low | sigma <= 5 mV | 3.45 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
 | comparator_offset_high | sigma <= 5 mV | 3.74 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
@@ -145,7 +145,11 @@ The comparator rows run the three comparators inside the quantizer with the cloc
 phases (`comp_quant`, review finding FC-6); outside it, with the bottom-plate switches held on, the
 offset sigma was 3.88 mV (`doc/notes/comparator-in-quantizer.md`). At ss_hot the lower comparator
 sits 37.5 mV below its nominal threshold at y, and its search closed a bracket inverted by
-1.03 mV at the comparator, a sign of hysteresis that the model takes as 4.9 mV at y.
+1.03 mV at the comparator, a sign of hysteresis that the model takes as 4.9 mV at y. In the CI run
+the row `comparator_decision` read 2.12 ns at ss_hot, from the upper comparator, while the lower
+one's timing clock decided against its aim. The deck now withholds the figure in that case, so the
+row has no figure at ss_hot and stands in `signoff/pending` (a change made after the CI run, checked
+with `signoff sim` at ss_hot and tt).
 
 `int1_swing` has at least the 10% margin that review finding FC-5 asked for (0.36 V) at every
 corner: the largest x1 over the five levels is 0.289 V (tt), 0.243 V (ss_cold), 0.272 V (ff_cold)

@@ -68,7 +68,10 @@ with the output v at -0.6, -0.2, +0.2 or +0.6 V and thresholds at -0.4, 0 and +0
 ## Performance
 
 Every figure below comes from the clean-clone CI run of commit 6d2c4c6 (2026-12-25), which ran
-`signoff run` on both configurations. "Extracted" means OTA1 as drawn and extracted, with every
+`signoff run` on both configurations. The comparator decision time is the exception: after that run the bench
+was made to withhold a decision that the hysteresis left untimed, and its ss_hot result (no figure)
+comes from
+`signoff sim` at ss_hot and tt after the change. "Extracted" means OTA1 as drawn and extracted, with every
 other block from its schematic. "Schematic" means a bench without OTA1. "Model" means the
 behavioural model of `model/` with each parameter from a block simulation at the same corner, the
 blocks again with OTA1 extracted. Each figure is the worst over the corners, inputs or samples of
@@ -92,7 +95,7 @@ its row.
 | OTA1 differential PSRR at 10 kHz | >= 50 dB | 78.6 dB | extracted, 30 samples | tt |
 | OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted | ss_hot |
 | Comparator offset sigma inside the quantizer | <= 5 mV | 4.61 mV | schematic, 30 samples | ss_cold, middle comparator |
-| Comparator decision at 1 mV inside the quantizer | <= 3 ns | 2.12 ns | schematic | ss_hot |
+| Comparator decision at 1 mV inside the quantizer | <= 3 ns | 1.92 ns; not timed at ss_hot, where the lower comparator's hysteresis exceeds 1 mV | schematic | ss_cold |
 | Bias start-up | <= 10 us | 4.26 us | extracted | ss_cold |
 | DWA logic, slow corner setup slack with 5% derate | >= 0 ns | 0.381 ns | routed logic | slow Liberty |
 | DWA logic, fast corner hold slack with 5% derate | >= 0 ns | 0.109 ns | routed logic | fast Liberty |

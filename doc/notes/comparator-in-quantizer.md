@@ -57,3 +57,16 @@ comp_quant also reads the three thresholds at y and the lowest top plate after i
 clocks, so quant_levels and comp_offset no longer run in CI (quant_levels is kept for
 `benches/crossings.py`). At ff_cold the lowest top plate read -0.028 V against -0.030 V from
 quant_levels' staircase, which reaches 0.06 V further out in u.
+
+## Failure: hysteresis at ss_hot
+
+Without mismatch at ss_hot the lower comparator decided high at -9.26 mV and low at -8.23 mV,
+depending on its previous decision, so its search closed a bracket inverted by 1.03 mV (4.9 mV at
+y), and its threshold lies 37.5 mV below nominal at y. The timing clock at 1 mV beyond the aim then
+decided against the aim. The first cut counted that as a failed search and printed
+`search_failed` for every figure, which also stopped the `model` bench, which needs only the
+thresholds and the hysteresis. The deck now prints the thresholds, offsets and hysteresis, and
+withholds only `t_decide_ns` (printed as `decided_against_aim`), because that comparator's decision
+at 1 mV was not timed. `comparator_decision` therefore has no figure at ss_hot and stands in
+`signoff/pending`. The cause in the comparator (memory of the previous decision, slowest at 105 C)
+is not mended yet.
