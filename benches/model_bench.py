@@ -23,7 +23,8 @@ SETTLING_TOLERANCE = 1e-3
 SETTLING_TIME_S = 80e-9
 MISMATCH_SEED = 7
 
-# External clock jitter, an assumption about the clock that the bench does not simulate
+# External clock jitter, an assumption about the clock at the phase 1 pin. The clock path inside
+# the modulator adds its own, from the clock_jitter deck at the corner.
 JITTER_S = 10e-12
 
 # Comparator offset sigma at the comparator input, the largest of the three comparators inside the
@@ -88,6 +89,11 @@ def measure_blocks(settings):
                        post="benches/ota1_noise_post.py")
     blocks["flicker_v2"], blocks["white_v2"] = need(printed, ["flicker_v2", "white_v2"], "ota1_noise")
 
+    # Estimate the sampling edge's jitter from the noise of its clock path
+    printed = simulate("benches/clock_jitter.sp", folder / "clock_jitter", settings,
+                       post="benches/clock_jitter_post.py")
+    blocks["clock_path_jitter_ps"], = need(printed, ["jitter_ps"], "clock_jitter")
+
     # Find the quantizer thresholds at y, the comparators inside the quantizer
     printed = simulate("benches/comp_quant.sp", folder / "comp_quant", settings)
     blocks["thresholds_v"] = need(printed, ["thr0_v", "thr1_v", "thr2_v"], "comp_quant")
@@ -143,6 +149,7 @@ def model_parameters(settings, blocks):
         comparator_offset_sigma_v=ADDER_DIVISION * COMPARATOR_SIGMA_V,
         comparator_hysteresis_v=blocks["hysteresis_v"],
         jitter_s=JITTER_S,
+        clock_path_jitter_s=blocks["clock_path_jitter_ps"] * 1e-12,
         ripple_amplitude_v=RIPPLE_AMPLITUDE_V,
         ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][0.0]) / SUPPLY_STEP_V,
         input_offset_v=offset,
@@ -169,6 +176,9 @@ def main():
         # Keep the parameters beside the run for the datasheet's plots
         record = {name: (None if value == math.inf else value) for name, value in parameters.__dict__.items()}
         (Path(settings["SIGNOFF_DIR"]) / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
+
+        report("jitter_external_ps", parameters.jitter_s * 1e12)
+        report("jitter_clock_path_ps", parameters.clock_path_jitter_s * 1e12)
 
         # Run the sine at -6 dBFS, with and without supply ripple
         run = figures.sine_run(parameters)

@@ -1,4 +1,6 @@
 """CIFF loop, sample by sample"""
+import math
+
 import numpy as np
 from numba import njit
 
@@ -59,11 +61,12 @@ def integrator_input(parameters, input_samples, input_slope, seed):
     time_s = np.arange(count) / parameters.sample_rate_hz
     sampled = terms.distorted(input_samples, parameters.distortion_c2_per_v, parameters.distortion_c3_per_v2)
     sampled = terms.offset_and_gain(sampled, parameters.input_offset_v, parameters.input_gain_error)
-    if parameters.jitter_s > 0:
+    # Add the two jitters in quadrature, one draw for both, because they move the same edge
+    jitter_s = math.hypot(parameters.jitter_s, parameters.clock_path_jitter_s)
+    if jitter_s > 0:
         if input_slope is None:
             raise ModelError("clock jitter needs the input slope")
-        sampled = sampled + terms.jitter_error(np.random.default_rng([seed, JITTER_STREAM]), input_slope,
-                                               parameters.jitter_s)
+        sampled = sampled + terms.jitter_error(np.random.default_rng([seed, JITTER_STREAM]), input_slope, jitter_s)
     sampled = sampled + terms.ktc_noise(np.random.default_rng([seed, KTC_STREAM]), count,
                                         parameters.temperature_k, parameters.sampling_capacitance_f)
     sampled = sampled + terms.ota1_noise(np.random.default_rng([seed, OTA1_NOISE_STREAM]), count,

@@ -53,8 +53,9 @@ class Parameters:
     comparator_offset_sigma_v: float = 0.0
     comparator_hysteresis_v: float = 0.0
 
-    # input sampling jitter
+    # input sampling jitter, of the external clock and of the clock path inside the modulator
     jitter_s: float = 0.0
+    clock_path_jitter_s: float = 0.0
 
     # supply ripple
     ripple_amplitude_v: float = 0.0
@@ -87,6 +88,7 @@ TERMS = {
     "adder_mismatch": ("adder_gain_errors",),
     "comparator": ("comparator_offsets_v", "comparator_hysteresis_v"),
     "jitter": ("jitter_s",),
+    "clock_path_jitter": ("clock_path_jitter_s",),
     "ripple": ("ripple_amplitude_v", "ripple_gain_v_per_v", "ripple_frequency_hz"),
     "input_error": ("input_offset_v", "input_gain_error"),
     "distortion": ("distortion_c2_per_v", "distortion_c3_per_v2"),
@@ -125,8 +127,8 @@ def checked(parameters):
         if not getattr(parameters, name) > 0:
             raise ModelError(f"{name} must be positive")
     not_negative = ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "settling_time_constant_s",
-                    "comparator_offset_sigma_v", "comparator_hysteresis_v", "jitter_s", "ripple_amplitude_v",
-                    "ripple_frequency_hz")
+                    "comparator_offset_sigma_v", "comparator_hysteresis_v", "jitter_s", "clock_path_jitter_s",
+                    "ripple_amplitude_v", "ripple_frequency_hz")
     for name in not_negative:
         if getattr(parameters, name) < 0:
             raise ModelError(f"{name} must not be negative")

@@ -171,6 +171,18 @@ def test_sweep_worst_in_either_order():
     assert forward["swing2_at_v"] == backward["swing2_at_v"]
 
 
+def test_jitter_parts_add_in_quadrature():
+    print("model: external and clock-path jitter of 3 and 4 ps against 5 ps alone")
+    samples, slope = figures.sine_input(0.15, 83, 4096, IDEAL.sample_rate_hz)
+    both = model.simulate(dataclasses.replace(IDEAL, jitter_s=3e-12, clock_path_jitter_s=4e-12), samples, slope)
+    external = model.simulate(dataclasses.replace(IDEAL, jitter_s=5e-12), samples, slope)
+    internal = model.simulate(dataclasses.replace(IDEAL, clock_path_jitter_s=5e-12), samples, slope)
+    assert np.array_equal(both[0], external[0]) and np.array_equal(both[0], internal[0])
+    assert np.allclose(both[2], external[2], rtol=0, atol=1e-15)
+    assert not np.array_equal(model.simulate(dataclasses.replace(IDEAL, clock_path_jitter_s=4e-12), samples,
+                                             slope)[2], external[2])
+
+
 def test_jitter_needs_slope():
     with pytest.raises(ModelError):
         model.simulate(dataclasses.replace(IDEAL, jitter_s=1e-11), np.zeros(100))

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Jitter of the sampling edge from the noise of its clock path"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import mod_post
+import ota1_noise_post
+
+EDGE_RECORD = "clock_edge.txt"
+NOISE_RECORD = "clock_noise_stage{}"
+CELLS_NAME = "cells.spice"
+CELL = "clockgen"
+INSTANCE = "xclk"
+
+# Stages from the phase 1 pin to p1, which opens integrator 1's top-plate switches
+PATH_NODES = ("n1b", "n1", "x1", "p1")
+SOURCE_RESISTOR = "rphi1"
+
+# The phase 1 source starts to fall here, and each stage's first crossing after it is the edge
+EDGE_START = 92.6e-9
+EDGE_COLUMNS = {"time": "time", "vdd": "v(vdd)", "n1b": "v(xclk.n1b)", "n1": "v(xclk.n1)",
+                "x1": "v(xclk.x1)", "p1": "v(p1)"}
+DEVICE_TOTAL = re.compile(rf"^onoise_total_n\.{INSTANCE}\.([a-z0-9_]+)\.[np]sg13_lv_[np]mos$")
+ERRORS = (mod_post.PostError, ota1_noise_post.PostError)
+
+
+def stage_devices(text):
+    """MOS instances of the clock generator that drive each node of the path, by node."""
+    stages = {node: [] for node in PATH_NODES}
+    inside = False
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == CELL
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 5 and fields[5].startswith("sg13_lv_"):
+            if fields[1] in stages:
+                stages[fields[1]].append(fields[0])
+    empty = [node for node, devices in stages.items() if not devices]
+    if empty:
+        raise mod_post.PostError(f"no device of {CELL} drives {', '.join(empty)}")
+    return stages
+
+
+def edge_slew(time, signal, level, start):
+    """Slope magnitude (V/s) of signal at its first crossing of level after start."""
+    after = np.where(time >= start)[0]
+    if len(after) < 2:
+        raise mod_post.PostError("the edge record ends before the sampling edge")
+    index = after[0] + np.where(np.diff(np.sign(signal[after] - level)) != 0)[0]
+    if len(index) == 0:
+        raise mod_post.PostError("a node of the path never crosses half the supply after the edge")
+    first = index[0]
+    return abs((signal[first + 1] - signal[first]) / (time[first + 1] - time[first]))
+
+
+def stage_noise(path, devices, extra=()):
+    """Sum of the integrated output noise (V2) of the named devices in one .noise run."""
+    names, table = ota1_noise_post.read_raw(path)
+    if table.shape[0] != 1:
+        raise mod_post.PostError(f"{path} holds {table.shape[0]} points, not one integrated value")
+    totals = {}
+    for name, value in zip(names, table[0]):
+        match = DEVICE_TOTAL.match(name.lower())
+        if match:
+            totals[match.group(1)] = value
+        elif name.lower() in (f"onoise_total_{resistor}" for resistor in extra):
+            totals[name.lower()[len("onoise_total_"):]] = value
+    missing = [device for device in (*devices, *extra) if device not in totals]
+    if missing:
+        raise mod_post.PostError(f"{path} holds no noise of {', '.join(missing)}")
+    return float(sum(totals[device] for device in (*devices, *extra)))
+
+
+def figures(folder):
+    """Each stage's noise, slew and jitter, and the path's jitter in quadrature."""
+    folder = Path(folder)
+    cells = folder / CELLS_NAME
+    if not cells.is_file():
+        raise mod_post.PostError(f"{cells} is missing")
+    stages = stage_devices(cells.read_text())
+    edge = mod_post.read_columns(folder / EDGE_RECORD, EDGE_COLUMNS)
+    half = float(np.median(edge["vdd"])) / 2
+    result = {}
+    total = 0.0
+    for number, node in enumerate(PATH_NODES, start=1):
+        extra = (SOURCE_RESISTOR,) if number == 1 else ()
+        power = stage_noise(folder / NOISE_RECORD.format(number), stages[node], extra)
+        slew = edge_slew(edge["time"], edge[node], half, EDGE_START)
+        jitter = math.sqrt(power) / slew
+        total += jitter**2
+        result[f"noise_{node}_mv"] = 1e3 * math.sqrt(power)
+        result[f"slew_{node}_v_per_ns"] = 1e-9 * slew
+        result[f"jitter_{node}_fs"] = 1e15 * jitter
+    result["jitter_ps"] = 1e12 * math.sqrt(total)
+    return result
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"clock_jitter_post: reading {folder}", file=sys.stderr)
+    try:
+        result = figures(folder)
+    except ERRORS as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in result.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not finite")
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
