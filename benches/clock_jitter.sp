@@ -42,6 +42,7 @@ set half = "$&half"
 echo "clock_jitter: DC transfer of the phase 1 path"
 dc vphi1 0 $&supply 1m
 set stage = 0
+set input = phi1
 foreach node xclk.n1b xclk.n1 xclk.x1 p1
   let stage = $stage + 1
   set stage = "$&stage"
@@ -56,6 +57,12 @@ foreach node xclk.n1b xclk.n1 xclk.x1 p1
   op
   let at = v($node)
   echo "stage$stage: $node at $&at V, phase 1 input $bias V"
+
+  * Take the stage's small-signal gain from its input at the same point
+  ac lin 1 1k 1k
+  let gain = mag(v($node)) / mag(v($input))
+  wrdata clock_gain_stage$stage gain
+  set input = $node
 
   * Integrate each device's noise at the switching point, in V2 (KLU stays off: it breaks .noise)
   set sqrnoise

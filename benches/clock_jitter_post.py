@@ -13,17 +13,20 @@ import ota1_noise_post
 
 EDGE_RECORD = "clock_edge.txt"
 NOISE_RECORD = "clock_noise_stage{}"
+GAIN_RECORD = "clock_gain_stage{}"
 CELLS_NAME = "cells.spice"
 CELL = "clockgen"
 INSTANCE = "xclk"
 
-# Stages from the phase 1 pin to p1, which opens integrator 1's top-plate switches
+# Stages from the phase 1 pin to p1, which opens integrator 1's top-plate switches, with the node
+# that drives each
 PATH_NODES = ("n1b", "n1", "x1", "p1")
+INPUTS = {"n1b": "phi1", "n1": "n1b", "x1": "n1", "p1": "x1"}
 SOURCE_RESISTOR = "rphi1"
 
 # The phase 1 source starts to fall here, and each stage's first crossing after it is the edge
 EDGE_START = 92.6e-9
-EDGE_COLUMNS = {"time": "time", "vdd": "v(vdd)", "n1b": "v(xclk.n1b)", "n1": "v(xclk.n1)",
+EDGE_COLUMNS = {"time": "time", "vdd": "v(vdd)", "phi1": "v(phi1)", "n1b": "v(xclk.n1b)", "n1": "v(xclk.n1)",
                 "x1": "v(xclk.x1)", "p1": "v(p1)"}
 DEVICE_TOTAL = re.compile(rf"^onoise_total_n\.{INSTANCE}\.([a-z0-9_]+)\.[np]sg13_lv_[np]mos$")
 ERRORS = (mod_post.PostError, ota1_noise_post.PostError)
@@ -80,8 +83,23 @@ def stage_noise(path, devices, extra=()):
     return float(sum(totals[device] for device in (*devices, *extra)))
 
 
+def stage_gain(path):
+    """Small-signal gain of one stage at its switching point, from the deck's one-point AC run."""
+    table = mod_post.read_columns(path, {"time": "frequency", "gain": "gain"})
+    gain = float(table["gain"][-1])
+    if not gain > 0:
+        raise mod_post.PostError(f"{path} gives a stage gain of {gain}")
+    return gain
+
+
 def figures(folder):
-    """Each stage's noise, slew and jitter, and the path's jitter in quadrature."""
+    """Each stage's noise, gain, input slew and jitter, and the path's jitter in quadrature.
+
+    A stage's own output noise is referred to its input by the stage's gain and divided by the slew
+    of that input. Low-frequency noise moves the stage's threshold, and the full gain at the
+    switching point never appears at the output during an edge that lasts a fraction of the
+    output's time constant, so the output noise over the output slew would overstate the jitter by
+    the ratio of that gain to the edge's own gain."""
     folder = Path(folder)
     cells = folder / CELLS_NAME
     if not cells.is_file():
@@ -94,11 +112,13 @@ def figures(folder):
     for number, node in enumerate(PATH_NODES, start=1):
         extra = (SOURCE_RESISTOR,) if number == 1 else ()
         power = stage_noise(folder / NOISE_RECORD.format(number), stages[node], extra)
-        slew = edge_slew(edge["time"], edge[node], half, EDGE_START)
-        jitter = math.sqrt(power) / slew
+        gain = stage_gain(folder / GAIN_RECORD.format(number))
+        slew = edge_slew(edge["time"], edge[INPUTS[node]], half, EDGE_START)
+        jitter = math.sqrt(power) / gain / slew
         total += jitter**2
         result[f"noise_{node}_mv"] = 1e3 * math.sqrt(power)
-        result[f"slew_{node}_v_per_ns"] = 1e-9 * slew
+        result[f"gain_{node}"] = gain
+        result[f"slew_{INPUTS[node]}_v_per_ns"] = 1e-9 * slew
         result[f"jitter_{node}_fs"] = 1e15 * jitter
     result["jitter_ps"] = 1e12 * math.sqrt(total)
     return result

@@ -31,9 +31,10 @@ XMN9 p1 a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends other
 """
 
-# Slew at half supply (V/ns) and each stage's own noise (V2)
-SLEWS = {"n1b": 6.0, "n1": 15.0, "x1": 20.0, "p1": 5.0}
+# Slew of each node at half supply (V/ns), and each stage's own noise (V2) and gain
+SLEWS = {"phi1": 2.5, "n1b": 6.0, "n1": 15.0, "x1": 20.0, "p1": 5.0}
 NOISE = {"n1b": 4e-6, "n1": 9e-6, "x1": 1.6e-5, "p1": 2.5e-5}
+GAINS = {"n1b": 16.0, "n1": 12.0, "x1": 18.0, "p1": 20.0}
 SOURCE_NOISE = 1e-6
 DEVICES = {"n1b": ("xmn1ia", "xmp1ia"), "n1": ("xmn1ib", "xmp1ib"), "x1": ("xmn1x1", "xmp1x1"),
            "p1": ("xmn1x2", "xmp1x2")}
@@ -68,35 +69,36 @@ def edge_text(slews=SLEWS, early_crossing=True):
     time = np.arange(90e-9, 100e-9, 5e-12)
     lines = [" time v(vdd) v(phi1) v(xclk.n1b) v(xclk.n1) v(xclk.x1) v(p1)"]
     columns = []
-    for index, node in enumerate(post.PATH_NODES):
-        sense = 1 if index % 2 == 0 else -1
-        crossing = 93e-9 + 0.2e-9 * index
+    for index, node in enumerate(("phi1",) + post.PATH_NODES):
+        sense = -1 if index % 2 == 0 else 1
+        crossing = 92.8e-9 + 0.2e-9 * index
         ramp = np.clip(0.6 + sense * slews[node] * 1e9 * (time - crossing), 0, 1.2)
-        if early_crossing and index == 0:
+        if early_crossing and index == 1:
             # A glitch through half supply before the edge, which must be ignored
             ramp = np.where((time > 90.5e-9) & (time < 91e-9), 1.0, ramp)
         columns.append(ramp)
-    phi1 = np.where(time < 92.6e-9, 1.2, 0.0)
     for point, instant in enumerate(time):
-        values = [instant, 1.2, phi1[point]] + [column[point] for column in columns]
+        values = [instant, 1.2] + [column[point] for column in columns]
         lines.append(" " + " ".join(f"{value:.12e}" for value in values))
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, noise=NOISE, slews=SLEWS, cells=CELLS, skip=None):
+def write_run(folder, noise=NOISE, slews=SLEWS, gains=GAINS, cells=CELLS, skip=None):
     folder = Path(folder)
     (folder / post.CELLS_NAME).write_text(cells)
     (folder / post.EDGE_RECORD).write_text(edge_text(slews))
     for number, node in enumerate(post.PATH_NODES, start=1):
         if number != skip:
             (folder / post.NOISE_RECORD.format(number)).write_text(raw_text(stage_vectors(node, number, noise)))
+        (folder / post.GAIN_RECORD.format(number)).write_text(
+            f" frequency           gain\n 1.000000000000e+03  {gains[node]:.12e}\n")
 
 
-def expected_ps(noise=NOISE, slews=SLEWS):
+def expected_ps(noise=NOISE, slews=SLEWS, gains=GAINS):
     total = 0.0
     for node in post.PATH_NODES:
         power = noise[node] + (SOURCE_NOISE if node == "n1b" else 0.0)
-        total += (math.sqrt(power) / (slews[node] * 1e9)) ** 2
+        total += (math.sqrt(power) / gains[node] / (slews[post.INPUTS[node]] * 1e9)) ** 2
     return 1e12 * math.sqrt(total)
 
 
@@ -105,9 +107,17 @@ def test_path_jitter_known_answer(tmp_path):
     write_run(tmp_path)
     result = post.figures(tmp_path)
     assert result["jitter_ps"] == pytest.approx(expected_ps(), rel=1e-3)
-    assert result["slew_p1_v_per_ns"] == pytest.approx(5.0, rel=1e-3)
+    assert result["slew_x1_v_per_ns"] == pytest.approx(20.0, rel=1e-3)
+    assert result["slew_phi1_v_per_ns"] == pytest.approx(2.5, rel=1e-3)
+    assert result["gain_n1"] == 12.0
     assert result["noise_n1b_mv"] == pytest.approx(1e3 * math.sqrt(NOISE["n1b"] + SOURCE_NOISE), rel=1e-6)
-    assert result["jitter_p1_fs"] == pytest.approx(1e15 * math.sqrt(NOISE["p1"]) / 5e9, rel=1e-3)
+    assert result["jitter_p1_fs"] == pytest.approx(1e15 * math.sqrt(NOISE["p1"]) / 20.0 / 20e9, rel=1e-3)
+
+
+def test_doubled_gain_halves_jitter(tmp_path):
+    print("clock jitter: twice the gain at every stage")
+    write_run(tmp_path, gains={node: 2 * gain for node, gain in GAINS.items()})
+    assert post.figures(tmp_path)["jitter_ps"] == pytest.approx(expected_ps() / 2, rel=1e-3)
 
 
 def test_doubled_slew_halves_jitter(tmp_path):
@@ -119,7 +129,7 @@ def test_doubled_slew_halves_jitter(tmp_path):
 def test_worst_stage_in_either_order(tmp_path):
     print("clock jitter: the noisy stage first and last")
     first = dict(NOISE, n1b=1e-3)
-    last = dict(NOISE, p1=1e-3)
+    last = dict(NOISE, p1=1e-2)
     write_run(tmp_path, noise=first)
     result = post.figures(tmp_path)
     assert result["jitter_n1b_fs"] > 3 * result["jitter_p1_fs"]
@@ -138,6 +148,13 @@ def test_stage_devices_from_clockgen_only():
 
 def test_missing_noise_run_fails(tmp_path, capsys):
     write_run(tmp_path, skip=3)
+    assert post.main(["post", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().out
+
+
+def test_missing_gain_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    (tmp_path / post.GAIN_RECORD.format(4)).unlink()
     assert post.main(["post", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().out
 
