@@ -236,11 +236,24 @@ figures. About 530 s of one core at tt.
 | Offset, gain error, distortion | `int1_transfer` at five DC levels, fitted (`doc/notes/integrator1-transfer.md`) |
 | Supply ripple | `int1_transfer` at zero input on a supply 20 mV higher, clock and DAC drive levels following it |
 | DAC mismatch | one fixed draw at the kit's cap_cmim sigma for the unit's area |
+| Clock path jitter | `clock_jitter` and its post script: .noise of the phase 1 path from the pin to p1, an estimate |
 
-Two terms are not simulated at the corner: the comparator offset sigma (4.61 mV, the largest of the
-30-sample `comp_quant` runs at tt and ss_cold, times the adder's 4.9) and the clock jitter (10 ps
-rms of the external clock, since ngspice's devices make no noise in a transient). Both stand in
-`signoff/pending` under `model-noise-terms`.
+The sampling edge is p1 falling, which opens integrator 1's top-plate switches. `clock_jitter`
+biases the phase 1 input in turn so that each of the four stages of that path (n1b, n1, x1, p1)
+sits at half the supply, and runs .noise there from 100 Hz to 20 GHz. The post script takes each
+stage's own devices (and the 100 ohm clock source for the first), refers their integrated output
+noise to the stage's input by its small-signal gain at that point, divides it by the input's slew
+on the sampling edge from a transient at the same corner, and adds the stages in quadrature. The
+output noise over the output's own slew would overstate the jitter by the ratio of the stage's small-signal gain
+to the edge's large-signal gain (about 17 against 0.3 for the last stage at tt), because the
+full gain never appears during an edge. The model adds the result to the external clock's jitter
+in quadrature and prints both (`jitter_external_ps`, `jitter_clock_path_ps`) and their terms apart.
+
+Two inputs are not simulated at the corner: the comparator offset sigma (4.61 mV, the largest of
+the 30-sample `comp_quant` runs at tt and ss_cold, times the adder's 4.9), because a mismatch run
+cannot be part of a run at one corner, and the external clock's jitter (10 ps rms at the phase 1
+pin), which comes from outside the modulator. Both stand in `signoff/pending` under
+`model-noise-terms`.
 
 | Figure | Definition |
 |---|---|
