@@ -7,6 +7,7 @@ CONFIG := signoff/vindsm.toml
 BLOCK_CONFIG := signoff/ota1.toml
 LAYOUT := build/layout/ota1.gds
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MERGED := build/merged/ota1.spice
 COSIM := build/cosim/dwa_cosim.so
 VIN ?= 0.18
 SINE_RECORD ?= 4096
@@ -15,7 +16,7 @@ SINE_CYCLES ?= 11
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim layout picture tables venv plot-venv pytest sim sine plots crossings signoff test pending clean
+.PHONY: all cosim layout merged picture tables venv plot-venv pytest sim sine plots crossings signoff test pending clean
 
 all: cosim
 
@@ -32,6 +33,14 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/ota1.py design/ota1.sp
 	$(LAYOUT_PYTHON) layout/ota1.py $@
+
+# OTA1 as Magic extracts it, then with its parallel fingers merged for simulation. The empty
+# merged entry has the sign-off write Magic's netlist and not the merged one it points to.
+merged: $(MERGED)
+
+$(MERGED): layout/merge_extracted.py $(LAYOUT) design/ota1.sp $(BLOCK_CONFIG)
+	signoff extract -D merged= --out build/magic/log --to build/magic $(BLOCK_CONFIG) ota1
+	$(PYTHON) layout/merge_extracted.py build/magic/ota1.spice $@
 
 # picture of the layout for the documents
 picture: layout
@@ -60,12 +69,12 @@ pytest: venv
 	$(VPY) -m pytest -v tests
 
 # whole modulator at tt at one DC input
-sim: cosim venv
+sim: cosim venv merged
 	signoff sim $(CONFIG) mod_dc --corner tt --at vin=$(VIN)
 
 # whole modulator at tt on a -6 dBFS sine, outside CI: 4112 clocks take 14 to 18 hours of one core.
 # The 20 kHz band holds SINE_RECORD / 256 bins, so the record needs 2048 clocks at the least.
-sine: cosim venv layout
+sine: cosim venv merged
 	benches/sine_run.sh $(SINE_RECORD) $(SINE_CYCLES) doc/transistor_sine.txt build/sine
 
 # datasheet plots from the last sign-off run
@@ -73,11 +82,11 @@ plots: plot-venv
 	$(VPY) doc/plots.py build/signoff/vindsm/spec doc
 
 # shortest bench of each block at the crossings, outside CI (doc/notes/crossings.md)
-crossings: cosim venv layout
+crossings: cosim venv merged
 	$(PYTHON) benches/crossings.py
 
 # the drawn OTA1 first, then the modulator; both run, and either failing fails the target
-signoff: cosim venv layout
+signoff: cosim venv merged
 	status=0; \
 	signoff run $(BLOCK_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
