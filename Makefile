@@ -7,6 +7,7 @@ CONFIG := signoff/vindsm.toml
 BLOCK_CONFIG := signoff/ota1.toml
 LAYOUT := build/layout/ota1.gds
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MERGED := build/merged/ota1.spice
 COSIM := build/cosim/dwa_cosim.so
 VIN ?= 0.18
 SINE_RECORD ?= 4096
@@ -15,7 +16,7 @@ SINE_CYCLES ?= 11
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim layout picture tables venv plot-venv pytest sim sine plots crossings signoff test pending clean
+.PHONY: all cosim layout merged picture tables venv plot-venv pytest sim sine plots crossings signoff test pending clean
 
 all: cosim
 
@@ -32,6 +33,14 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/ota1.py design/ota1.sp
 	$(LAYOUT_PYTHON) layout/ota1.py $@
+
+# OTA1 as Magic extracts it, then with its parallel fingers merged. No configuration simulates the
+# merged netlist: OTA1 settles faster in it than in Magic's (doc/notes/ci-run-time.md).
+merged: $(MERGED)
+
+$(MERGED): layout/merge_extracted.py $(LAYOUT) design/ota1.sp $(BLOCK_CONFIG)
+	signoff extract --out build/magic/log --to build/magic $(BLOCK_CONFIG) ota1
+	$(PYTHON) layout/merge_extracted.py build/magic/ota1.spice $@
 
 # picture of the layout for the documents
 picture: layout
