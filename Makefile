@@ -34,12 +34,12 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/ota1.py design/ota1.sp
 	$(LAYOUT_PYTHON) layout/ota1.py $@
 
-# OTA1 as Magic extracts it, then with its parallel fingers merged. No configuration simulates the
-# merged netlist: OTA1 settles faster in it than in Magic's (doc/notes/ci-run-time.md).
+# OTA1 as Magic extracts it, then with its parallel fingers merged for simulation. The empty
+# merged entry has the sign-off write Magic's netlist and not the merged one it points to.
 merged: $(MERGED)
 
 $(MERGED): layout/merge_extracted.py $(LAYOUT) design/ota1.sp $(BLOCK_CONFIG)
-	signoff extract --out build/magic/log --to build/magic $(BLOCK_CONFIG) ota1
+	signoff extract -D merged= --out build/magic/log --to build/magic $(BLOCK_CONFIG) ota1
 	$(PYTHON) layout/merge_extracted.py build/magic/ota1.spice $@
 
 # picture of the layout for the documents
@@ -69,12 +69,12 @@ pytest: venv
 	$(VPY) -m pytest -v tests
 
 # whole modulator at tt at one DC input
-sim: cosim venv
+sim: cosim venv merged
 	signoff sim $(CONFIG) mod_dc --corner tt --at vin=$(VIN)
 
 # whole modulator at tt on a -6 dBFS sine, outside CI: 4112 clocks take 14 to 18 hours of one core.
 # The 20 kHz band holds SINE_RECORD / 256 bins, so the record needs 2048 clocks at the least.
-sine: cosim venv layout
+sine: cosim venv merged
 	benches/sine_run.sh $(SINE_RECORD) $(SINE_CYCLES) doc/transistor_sine.txt build/sine
 
 # datasheet plots from the last sign-off run
@@ -82,11 +82,11 @@ plots: plot-venv
 	$(VPY) doc/plots.py build/signoff/vindsm/spec doc
 
 # shortest bench of each block at the crossings, outside CI (doc/notes/crossings.md)
-crossings: cosim venv layout
+crossings: cosim venv merged
 	$(PYTHON) benches/crossings.py
 
 # the drawn OTA1 first, then the modulator; both run, and either failing fails the target
-signoff: cosim venv layout
+signoff: cosim venv merged
 	status=0; \
 	signoff run $(BLOCK_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
