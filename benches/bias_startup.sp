@@ -91,18 +91,19 @@ foreach ramp 1 100
   alterparam tramp = {$ramp}u
   reset
   * Take 40 or 10 print steps a clock, so one clock is a whole number of steps
-  * Internal steps stay under 5 ns on the 1 us ramp and under 2 ns on the 100 us ramp. With 20 ns
-  * the 100 us ramp of a core left in its zero-current state (the planted fault) stopped on
-  * 'timestep too small' at ss_cold; with 5 ns the live rsil bias stopped so at 30.0 us of the
-  * 100 us ramp at ff, 1.32 V, -40 C with wcs passives, and with 2 ns it ran through
-  * (doc/notes/bias-startup-cold-wcs.md).
+  * Internal steps stay under 2 ns on the 1 us ramp and under 5 ns on the 100 us ramp. Each ceiling
+  * was set by a 'timestep too small' stop at a quiet time point: with 5 ns the 1 us ramp stopped so
+  * at tt with OTA1's merged netlist, and with 20 ns the 100 us ramp of the planted fault stopped so
+  * at ss_cold (doc/notes/bias-startup-cold-wcs.md).
   if $ramp = 1
-    tran 4.8828125n 21u 0 5n uic
+    tran 4.8828125n 21u 0 2n uic
     set steps = 40
   else
-    tran 19.53125n 120u 0 2n uic
+    tran 19.53125n 120u 0 5n uic
     set steps = 10
   end
+  rusage trantime
+  rusage tranpoints
 
   * Find vdd crossing 90%
   let low = v(vdd) lt 0.9*$vsupply

@@ -160,9 +160,9 @@ what the shorter window gives up; the CI run of commit ef4855f, over 128 clocks,
 temperature and passive ranges. The crossing of ss, 1.08 V, -40 C and wcs passives, where OTA1
 once settled in 107.6 ns, is held by two rows of the project, `ota1_settling_cold_wcs` and
 `bias_startup_cold_wcs` (`doc/notes/ota1-settling-cold-wcs.md`). At ff, 1.32 V, -40 C with wcs
-passives `bias_startup` stopped on 'timestep too small' with the rsil bias; with the internal step of
-its 100 us ramp now held under 2 ns it starts in 2.79 us there (one run outside CI,
-`doc/notes/bias-startup-cold-wcs.md`).
+passives `bias_startup` stopped on 'timestep too small' with the rsil bias and Magic's netlist of
+OTA1; with OTA1's merged netlist and the 100 us ramp's internal step under 5 ns it starts in
+2.80 us there (one run outside CI with 5 ns on both ramps, `doc/notes/bias-startup-cold-wcs.md`).
 
 ## Quick start
 

@@ -19,7 +19,7 @@ each crossing at 105 C or -40 C. OTA1 is its extracted layout in these runs, as 
 | ota2_loop | ota2_phase_margin | 85.5 deg | ff_wcs | at least 60 deg | met |
 | ota2_loop | ota2_cm_phase_margin | 80.7 deg | ff_wcs | at least 45 deg | met |
 | bias_startup | bias_startup | 4.41 µs, 0.90 µs | ss_cold_wcs, ff_hot_low | at most 10 µs | met |
-| bias_startup | bias_startup | none | ff_wcs | at most 10 µs | met with the 2 ns step ceiling that the bench now has: 2.79 µs (one run of the bench's deck outside CI); with 5 ns it stopped on 'timestep too small' on xbias.vn at 30.0 µs of the 100 µs ramp (`bias-startup-cold-wcs.md`) |
+| bias_startup | bias_startup | none | ff_wcs | at most 10 µs | met with a 2 ns step ceiling: 2.79 µs (one run of the bench's deck outside CI); with 5 ns it stopped on 'timestep too small' on xbias.vn at 30.0 µs of the 100 µs ramp; with OTA1's merged netlist and 5 ns on both ramps it ran through, 2.796 µs (`bias-startup-cold-wcs.md`) |
 | comp_decide | comparator_decision | 2.28 ns | ss_cold_wcs | at most 3 ns | met |
 | quant_levels | thresholds | -0.3875, ±0.0025, 0.3875 V | ss_cold_wcs | ±0.35 to ±0.45 V, ±0.02 V | met |
 | quant_levels | quantizer_top_plate | -0.010 V | ff_wcs | at least -0.1 V | met |

@@ -77,8 +77,8 @@ The CI run of commit cc0589a gave 4.52 us at ss_cold and 2.5 us at 105 C with th
 
 With the clocked loads the planted fault (the bias without its start-up pull-down) stopped the
 100 us ramp on 'timestep too small' at ss_cold, with the core in its zero-current state, so the
-internal step of that ramp is now held under 5 ns (2 ns since the rsil bias stopped at the
-crossing of ff, 1.32 V, -40 C with wcs passives, `bias-startup-cold-wcs.md`). The patched core then stays at 0.18 nA after the
+internal step of that ramp is now held under 5 ns (`bias-startup-cold-wcs.md` gives the later
+changes of the ceiling). The patched core then stays at 0.18 nA after the
 1 us ramp and 0.32 nA after the 100 us ramp at ss_cold, and the row gets no figure.
 
 *Source of the figures: the schematic. mod_powerup and bias_startup come from `signoff sim` runs
