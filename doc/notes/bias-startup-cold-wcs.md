@@ -57,38 +57,23 @@ of the CI of commit c52c798 took 9.4 minutes on average (about 1,700 CPU s more 
 
 ## Fix
 
-`benches/bias_startup.sp` held the internal step of the 100 us ramp under 2 ns (the 1 us ramp kept
-5 ns) until OTA1's merged netlist, below. The crossing is not a row: a row's `at` sets deck parameters and not the process or passive
+`benches/bias_startup.sp` holds the internal step of the 100 us ramp under 2 ns (the 1 us ramp keeps
+5 ns). The crossing is not a row: a row's `at` sets deck parameters and not the process or passive
 corner, and no corner of the sign-off has ff transistors with wcs passives, so the figure above
 stands in `doc/notes/crossings.md`.
 
-## Stop at tt with OTA1's merged netlist
+## Stop at tt with OTA1's merged netlist (not kept)
 
-With OTA1 simulated from its merged extraction (parallel fingers as one device, tied dummies
-dropped) and the ceilings of the fix above, `bias_startup` at tt stopped on 'timestep too small' at
-node xbias.vn 4.194 us into the 1 us ramp, so the row had no figure there. The last accepted time
-point was exactly the start of a phase 2 edge (4194.1625 ns), xbias.vn sat at 0.305 V and moved by
-under 10 nV over the 12 points before it, and every step after the edge failed down to 6.25e-21 s.
-The circuit is quasi-static there, and the stop is again taken for an artefact of the time-point
-sequence.
-
-A copy of the deck cut to 8 us of the 1 us ramp (one ngspice thread, 2026-12-25) was run with one
-change each:
-
-| Change in the deck | 1 us ramp at tt |
-|---|---|
-| `itl4=50`, `itl4=100`, `gmin=1e-15`, trtol 1, `reltol=1e-3`, `vntol=1e-5`, `abstol=1e-11`, KLU, trapezoidal integration | stopped at the same time point |
-| internal step under 4 ns, 3 ns or 2 ns | ran through (start-up 0.127, 0.127 and 0.126 us) |
-
-No tolerance changed the 4247 time points before the stop, so between the edges the ceiling sets
-every step. The 1 us ramp now takes internal steps under 2 ns, which costs about 10% more time
-points on that ramp, because most of its points sit at the clock edges.
-
-The same netlist lets the 100 us ramp run with steps under 5 ns. It ran through at
-ff, 1.32 V, -40 C with wcs passives, where Magic's netlist had stopped at 5 ns, and gave 2.796 us
-there, as with 2 ns before. `benches/bias_startup.sp` therefore holds 2 ns on the 1 us ramp and
-5 ns on the 100 us ramp. With those ceilings the six `bias_startup` runs of the sign-off and the
-planted fault at ss_cold ran through (doc/notes/ci-run-time.md gives the figures).
+With OTA1 simulated from its extraction with the fingers merged (`ci-run-time.md`, not kept),
+`bias_startup` at tt stopped on 'timestep too small' at node xbias.vn 4.194 us into the 1 us ramp.
+The last accepted time point was exactly the start of a phase 2 edge (4194.1625 ns), and xbias.vn
+sat at 0.305 V, moving by under 10 nV over the 12 points before it. A copy of the deck cut to 8 us
+(one ngspice thread, 2026-12-25) stopped at the same time point with `itl4=50`, `itl4=100`,
+`gmin=1e-15`, trtol 1, `reltol=1e-3`, `vntol=1e-5`, `abstol=1e-11`, KLU or trapezoidal integration,
+none of which changed its 4247 time points, and ran through with the internal step under 4, 3 or
+2 ns (start-up 0.127, 0.127, 0.126 us). With 2 ns on the 1 us ramp and 5 ns on the 100 us ramp the
+six sign-off runs, the planted fault at ss_cold and (with 5 ns on both ramps) the ff_wcs crossing
+ran through on that netlist. On Magic's netlist the deck is unchanged.
 
 ## Current state
 
