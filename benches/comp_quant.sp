@@ -95,14 +95,15 @@ save v(xquant.xq2.set) v(xquant.xq2.clear) v(xquant.xq1.out_p) v(xquant.xq1.out_
 * search plan
 * Each comparator starts at its nominal threshold and steps 8 mV at its input until it has decided
 * both ways, then aims inside that bracket by the latch times of the two closest decisions until
-* the bracket is under 1.5 mV: the latch takes about tau longer per factor e closer to its threshold.
-* Every clock is also filed under the comparator's previous decision, which the clock before it
-* leaves, and the search then closes a bracket of at most 0.1 mV for each previous decision. It
-* probes 0.04 mV either side of a latch-time estimate with tau fitted to the decisions so far,
-* doubles the step when a probe lands on the wrong side, halves an own bracket that is still too
-* wide, and leaves a closed previous decision by one clock 1 mV beyond it. One last clock at 1 mV beyond
-* the threshold of the previous decision, on the side opposite it so that the SR latch flips,
-* times decision-valid.
+* the bracket is under 1.5 mV: the latch takes about tau longer per factor e closer to its
+* threshold. The aim is kept within 15 to 85% of the bracket, because a decision that flips the SR
+* latch takes about 0.1 ns longer and biases it. Every clock is also filed under the comparator's
+* previous decision, and the search then closes a bracket of at most 0.1 mV for each previous
+* decision. It probes 0.04 mV either side of a latch-time estimate with tau fitted to the
+* decisions so far, doubles the step when a probe lands on the wrong side, halves a bracket that
+* is still too wide, and leaves a closed previous decision by one clock 1 mV beyond it. One last
+* clock at 1 mV beyond the threshold of the previous decision, on the side opposite it so that the
+* SR latch flips, times decision-valid.
 let period = 195.3125e-9
 let settle = 1
 let most = 24

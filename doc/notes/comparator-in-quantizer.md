@@ -68,5 +68,7 @@ decided against the aim. The first cut counted that as a failed search and print
 thresholds and the hysteresis. The deck now prints the thresholds, offsets and hysteresis, and
 withholds only `t_decide_ns` (printed as `decided_against_aim`), because that comparator's decision
 at 1 mV was not timed. `comparator_decision` therefore has no figure at ss_hot and stands in
-`signoff/pending`. The cause in the comparator (memory of the previous decision, slowest at 105 C)
-is not mended yet.
+`signoff/pending`. The cause was not in the comparator but in the testbench's start, which left
+the ladder taps settling while the lower comparator was searched. It is mended, and the testbench
+now measures the hysteresis after a low and after a high decision
+(`comparator-hysteresis-tap-start.md`).
