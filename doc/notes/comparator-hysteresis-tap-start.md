@@ -43,7 +43,8 @@ The row `comparator_hysteresis` holds the largest of the three to 0.25 mV.
 
 ## Results
 
-comp_quant without mismatch, schematic, `signoff sim` on commit 47afb72 (2026-12-25):
+comp_quant without mismatch, schematic, `signoff sim` on commit 47afb72 (2026-12-25; ss_hot on the
+same search before its output was rounded to 0.1 uV):
 
 | Corner | Hysteresis, comparators 0, 1, 2 | Thresholds at y | Decision at 1 mV | Clocks | Time points |
 |---|---|---|---|---|---|
@@ -55,3 +56,24 @@ comp_quant without mismatch, schematic, `signoff sim` on commit 47afb72 (2026-12
 Each figure is within the sum of its two brackets, at most 0.16 mV. The middle comparator's
 0.041 mV at three corners is that resolution: its first clock falls 0.5 uV from its threshold and
 closes the bracket after a low decision at 0.041 mV wide.
+
+With a deliberate memory added to a copy of the testbench (y moved by +-1 mV with the lower
+comparator's held decision, through a 20 ns filter), ss_hot read `hysteresis0_y_mv` = 2.20 mV
+against the 2 mV put in, 0.04 mV at the input, which that memory precedes, and under 0.003 mV for
+the other two comparators.
+
+The search takes 27 to 29 clocks against 20, and 10,500 to 11,400 time points against 7,500 to
+8,000. Side by side at tt on a loaded machine, a run took 69 s of transient against 51 s for the
+search of commit 614cf9a.
+
+## Model
+
+The `model` bench at ss_hot on commit 1814139 takes the new thresholds and hysteresis (0.19 mV at y,
+the middle comparator's resolution) and gives:
+
+| Figure | Before (614cf9a) | After |
+|---|---|---|
+| `sndr_db` | 78.65 dB | 79.79 dB |
+| `term_comparator_v2` | 2.66e-10 V2 | 5.39e-11 V2 |
+| `sndr_mismatch_min_db` | 77.84 dB | 79.62 dB |
+| `overload_free_dbfs` | -1.3 dBFS | -1.1 dBFS |
