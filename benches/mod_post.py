@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-FULL_SCALE = 0.6
-SETTLE_CLOCKS = 12
-WINDOW_CLOCKS = 64
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import estimate  # noqa: E402
+from model.estimate import FULL_SCALE, INTEGRATOR_GAIN, SETTLE_CLOCKS, WINDOW_CLOCKS, code_volts  # noqa: E402,F401
+
 SAMPLE_DELAY = 50e-9
-INTEGRATOR_GAIN = 0.5
 STEP_TOLERANCE = 0.05
 
 
@@ -88,11 +88,6 @@ def sample_codes(table):
     return edges, 2 * bits[0] + bits[1]
 
 
-def code_volts(codes):
-    """Differential value of each code, -0.6 V for 0 to +0.6 V for 3."""
-    return FULL_SCALE * (2 * np.asarray(codes) / 3 - 1)
-
-
 def triangular_mean(values):
     """Mean under a triangular (sinc squared) window over the whole record."""
     count = len(values)
@@ -126,19 +121,13 @@ def dac_errors(steps, codes, target):
 
 
 def loop_estimate(codes, steps):
-    """DC input that the loop equation gives over a window: the mean of the codes plus the residual
-    of integrator 1 over the window.
-
-    Integrator 1 follows x1[n+1] = x1[n] + a1 (u - v[n]) + e[n], where e holds every error of the
-    circuit, so mean(v) + (x1[end] - x1[start]) / (a1 N) = u + mean(e) / a1 exactly: the value that
-    the mean code reaches over an unbounded record. steps holds N + 1 samples of x1 (integrator_steps)
-    and codes the N codes registered at the ends of the N steps between them, as in dac_errors.
-    """
-    codes = np.asarray(codes)
-    steps = np.asarray(steps)
-    if len(steps) != len(codes) + 1:
-        raise PostError("the loop estimate needs one integrator sample more than codes")
-    return float(np.mean(code_volts(codes)) + (steps[-1] - steps[0]) / (INTEGRATOR_GAIN * len(codes)))
+    """DC input that the loop equation gives over a window (model.estimate.loop_estimate). steps
+    holds N + 1 samples of x1 (integrator_steps) and codes the N codes registered at the ends of the
+    N steps between them, as in dac_errors."""
+    try:
+        return estimate.loop_estimate(codes, steps)
+    except ValueError as error:
+        raise PostError(str(error)) from None
 
 
 def figures(table):

@@ -309,7 +309,7 @@ def plot_dc_tracking(spec, parameters, runs, note, out):
     axes.legend(loc="upper left", fontsize=7, ncol=2)
     netlists = " and ".join(sorted(sources))
     source = f"{spec}/model/*/parameters.json and {spec}/mod_dc/*/post.log"
-    caption(figure, f"Lines: behavioural model, loop estimate over {figures.mod_post.WINDOW_CLOCKS} clocks, "
+    caption(figure, f"Lines: behavioural model, loop estimate over {figures.estimate.WINDOW_CLOCKS} clocks, "
                     f"parameters from {spec}/model. Points: whole modulator with OTA1 {netlists}, "
                     f"from {spec}/mod_dc. Dashed: the specification's limit.{note}")
     figure.tight_layout(rect=(0, 0.05, 1, 1))

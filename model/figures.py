@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .benchlink import mod_post
+from . import estimate
 from .loop import code_volts, simulate
 from .parameters import TERMS, ModelError, ideal_of, only_term
 from .sndr import SndrError, largest_tone, measure_sndr
@@ -137,7 +137,7 @@ def overload_free_dbfs(parameters, seed=0, progress=None):
     return min(overload_levels(parameters, seed, progress).values())
 
 
-def dc_estimate(parameters, dc_input, settle_clocks=mod_post.SETTLE_CLOCKS, window_clocks=mod_post.WINDOW_CLOCKS,
+def dc_estimate(parameters, dc_input, settle_clocks=estimate.SETTLE_CLOCKS, window_clocks=estimate.WINDOW_CLOCKS,
                 seed=0):
     """DC value that the loop equation gives over window_clocks after settle_clocks, as the
     transistor benches' post script takes it."""
@@ -145,7 +145,7 @@ def dc_estimate(parameters, dc_input, settle_clocks=mod_post.SETTLE_CLOCKS, wind
     codes, _, first, _, _ = simulate(parameters, np.full(clocks, float(dc_input)), np.zeros(clocks), seed)
     window = codes[settle_clocks:settle_clocks + window_clocks]
     steps = first[settle_clocks:settle_clocks + window_clocks + 1]
-    return mod_post.loop_estimate(window, steps)
+    return estimate.loop_estimate(window, steps)
 
 
 def polynomial_errors(sigma, order):

@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from .benchlink import mod_post
+from .estimate import FULL_SCALE, INTEGRATOR_GAIN
 
 
 class ModelError(Exception):
@@ -18,8 +18,8 @@ class Parameters:
     # loop as built
     sample_rate_hz: float = 5.12e6
     oversampling_ratio: int = 128
-    full_scale_v: float = mod_post.FULL_SCALE
-    integrator1_gain: float = mod_post.INTEGRATOR_GAIN
+    full_scale_v: float = FULL_SCALE
+    integrator1_gain: float = INTEGRATOR_GAIN
     integrator2_gain: float = 0.5
     feedforward_x1: float = 2.0
     feedforward_x2: float = 1.4

@@ -249,7 +249,7 @@ rms of the external clock, since ngspice's devices make no noise in a transient)
 | `sndr_ripple_db` | `sndr_db` with 20 mV of supply ripple at 10 kHz times `ripple_gain_v_per_v` |
 | `overload_free_dbfs` | Largest level of a grid from -12 to 0 dBFS in 0.1 dB steps below the first level at which \|y\| exceeds 0.8 V or either integrator leaves 1 V, worst of the nominal thresholds, all thresholds up and down by 3 sigma of the comparator offset, and the outer two moved out |
 | `term_*_v2` | In-band noise and distortion power with that term alone on, less the ideal loop's, mean over 8 starting phases |
-| `dc_estimate_v` | Mean code plus integrator 1's residual over 12 + 64 clocks, by the function of `benches/mod_post.py` |
+| `dc_estimate_v` | Mean code plus integrator 1's residual over 12 + 64 clocks, by `model/estimate.py`, which `benches/mod_post.py` also uses |
 | `swing1_v`, `swing2_v` | Largest differential integrator output over 1201 DC levels from -0.3 to 0.3 V, 8192 clocks each |
 | `tone_*`, `dwa_tone_*` | Largest in-band tone of the output, and of the DAC error alone, over the same DC levels, with the parameters' own DAC errors and with linear and quadratic error shapes ("Characterizing and minimizing spurious responses in Delta-Sigma modulators", section 5.2) |
 | `sndr_mismatch_*_db` | Mean, sigma and lowest SNDR over 16 fixed draws of DAC unit and adder capacitor mismatch at the kit's cap_cmim sigma, a Monte Carlo check as in "Simultaneous SNR and SNR-Variation Optimization for Sigma-Delta Modulator Design", section IV |
