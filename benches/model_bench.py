@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Behavioural model of vindsm fed from block simulations at the sign-off's corner"""
+import dataclasses
 import json
 import math
 import re
@@ -65,8 +66,15 @@ def integrator_capacitors():
 
 def measure_blocks(settings):
     """Figures of every block that feeds the model, at this corner."""
+    blocks = measure_loop_blocks(settings)
+    blocks.update(measure_noise_blocks(settings, blocks))
+    return blocks
+
+
+def measure_loop_blocks(settings):
+    """Figures of the blocks that set the loop's static behaviour at this corner, which a
+    transistor run of the whole modulator has too."""
     folder = Path(settings["SIGNOFF_DIR"])
-    vdd = float(settings["SIGNOFF_VDD"])
     blocks = {}
 
     # Measure integrator 1's capacitors as drawn, and the ladder's reference drop
@@ -83,27 +91,37 @@ def measure_blocks(settings):
     printed = simulate("benches/ota1_settle.sp", folder / "ota1_settle", settings)
     blocks["settle_ns"], = need(printed, ["settle_ns"], "ota1_settle")
 
-    # Estimate OTA1's in-band noise from .noise
-    printed = simulate("benches/ota1_noise.sp", folder / "ota1_noise", settings,
-                       post="benches/ota1_noise_post.py")
-    blocks["flicker_v2"], blocks["white_v2"] = need(printed, ["flicker_v2", "white_v2"], "ota1_noise")
-
     # Find the quantizer thresholds at y, the comparators inside the quantizer
     printed = simulate("benches/comp_quant.sp", folder / "comp_quant", settings)
     blocks["thresholds_v"] = need(printed, ["thr0_v", "thr1_v", "thr2_v"], "comp_quant")
     widths = need(printed, ["hysteresis0_y_mv", "hysteresis1_y_mv", "hysteresis2_y_mv"], "comp_quant")
     blocks["hysteresis_v"] = max(widths) * 1e-3
 
-    # Sweep integrator 1's transfer over the input range, then once more on a higher supply
+    # Sweep integrator 1's transfer over the input range
     blocks["transfer_errors_v"] = {}
     for level, (_, pattern) in TRANSFER_LEVELS.items():
         printed = simulate("benches/int1_transfer.sp", folder / f"int1_transfer_{level:+.1f}", settings,
                            dict(vin=level, **pattern))
         blocks["transfer_errors_v"][level], = need(printed, ["error_v"], f"int1_transfer at {level} V")
+    return blocks
+
+
+def measure_noise_blocks(settings, blocks):
+    """Figures of the blocks that feed the noise and ripple terms at this corner."""
+    folder = Path(settings["SIGNOFF_DIR"])
+    vdd = float(settings["SIGNOFF_VDD"])
+    noise = {}
+
+    # Estimate OTA1's in-band noise from .noise
+    printed = simulate("benches/ota1_noise.sp", folder / "ota1_noise", settings,
+                       post="benches/ota1_noise_post.py")
+    noise["flicker_v2"], noise["white_v2"] = need(printed, ["flicker_v2", "white_v2"], "ota1_noise")
+
+    # Run integrator 1's transfer at zero input once more on a higher supply
     printed = simulate("benches/int1_transfer.sp", folder / "int1_transfer_supply", settings,
                        dict(vin=0.0, vdd=round(vdd + SUPPLY_STEP_V, 6), **TRANSFER_LEVELS[0.0][1]))
-    blocks["supply_error_v"], = need(printed, ["error_v"], "int1_transfer on the higher supply")
-    return blocks
+    noise["supply_error_v"], = need(printed, ["error_v"], "int1_transfer on the higher supply")
+    return noise
 
 
 def transfer_polynomial(errors):
@@ -117,39 +135,46 @@ def transfer_polynomial(errors):
     return float(offset), float(gain_error), float(second), float(third)
 
 
-def model_parameters(settings, blocks):
-    """Model parameters at this corner from the block figures."""
+def static_parameters(settings, blocks):
+    """Model parameters at this corner of the terms that a transistor run of the whole modulator at
+    the corner has: no noise, no supply ripple, no mismatch."""
     offset, gain_error, second, third = transfer_polynomial(blocks["transfer_errors_v"])
-    rng = np.random.default_rng(MISMATCH_SEED)
-    unit_errors = tuple(float(value)
-                        for value in figures.dac_unit_sigma() * rng.standard_normal(blocks["dac_units"]))
     nominal_v, _ = thresholds(Parameters())
 
     # Settling to 0.1% in settle_ns is taken as linear, which gives the time constant
     time_constant_s = blocks["settle_ns"] * 1e-9 / math.log(1 / SETTLING_TOLERANCE)
     return checked(Parameters(
-        temperature_k=float(settings["SIGNOFF_TEMP"]) + 273.15,
         sampling_capacitance_f=blocks["dac_units"] * blocks["unit_ff"] * 1e-15,
         integrator1_gain=blocks["dac_units"] * blocks["unit_ff"] / blocks["integrating_ff"],
-        ota1_flicker_v2=blocks["flicker_v2"],
-        ota1_white_v2=blocks["white_v2"],
         ota1_dc_gain_db=blocks["ota1_gain_db"],
         ota2_dc_gain_db=blocks["ota2_gain_db"],
         settling_time_constant_s=time_constant_s,
         settling_time_s=SETTLING_TIME_S,
-        dac_unit_errors=unit_errors,
         comparator_offsets_v=tuple(float(measured - nominal) for measured, nominal
                                    in zip(blocks["thresholds_v"], nominal_v)),
-        comparator_offset_sigma_v=ADDER_DIVISION * COMPARATOR_SIGMA_V,
         comparator_hysteresis_v=blocks["hysteresis_v"],
-        jitter_s=JITTER_S,
-        ripple_amplitude_v=RIPPLE_AMPLITUDE_V,
-        ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][0.0]) / SUPPLY_STEP_V,
         input_offset_v=offset,
         input_gain_error=gain_error,
         distortion_c2_per_v=second,
         distortion_c3_per_v2=third,
         reference_drop_v=blocks["reference_drop_v"]))
+
+
+def model_parameters(settings, blocks):
+    """Model parameters at this corner from the block figures."""
+    rng = np.random.default_rng(MISMATCH_SEED)
+    unit_errors = tuple(float(value)
+                        for value in figures.dac_unit_sigma() * rng.standard_normal(blocks["dac_units"]))
+    return checked(dataclasses.replace(
+        static_parameters(settings, blocks),
+        temperature_k=float(settings["SIGNOFF_TEMP"]) + 273.15,
+        ota1_flicker_v2=blocks["flicker_v2"],
+        ota1_white_v2=blocks["white_v2"],
+        dac_unit_errors=unit_errors,
+        comparator_offset_sigma_v=ADDER_DIVISION * COMPARATOR_SIGMA_V,
+        jitter_s=JITTER_S,
+        ripple_amplitude_v=RIPPLE_AMPLITUDE_V,
+        ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][0.0]) / SUPPLY_STEP_V))
 
 
 def report(name, value):

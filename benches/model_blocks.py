@@ -53,20 +53,30 @@ def spice_init(folder):
 
 
 def compose(deck, header, parameters):
-    """A bench deck with the corner's header and cells, the project's includes made absolute and
-    the given parameters set last, where they override the deck's own."""
+    """A bench deck with the corner's header and cells, the project's includes written out in
+    place and the given parameters set last, where they override the deck's own."""
     lines = Path(deck).read_text().split("\n")
     body = []
     for line in lines[1:]:
         match = re.match(r"^\.include\s+(\S+)", line, flags=re.I)
         if match and not Path(match.group(1)).is_absolute():
-            line = f".include {ROOT / match.group(1)}"
+            line = project_file(match.group(1))
         if re.match(r"^\.end\s*$", line, flags=re.I):
             break
-        body.append(line)
+        body.append(line.replace("$ROOT", str(ROOT)))
     settings = [f".param {name}={value}" for name, value in parameters.items()]
     return "\n".join([lines[0], f".include {header}", ".include cells.spice", *body, *settings,
                       ".end", ""])
+
+
+def project_file(name):
+    """Text of a file of the project that a deck includes. The design files name the built DWA logic
+    by $ROOT, which ngspice does not expand, so they are written into the deck with the root in
+    its place, as the sign-off does for its own decks."""
+    path = ROOT / name
+    if not path.is_file():
+        raise BlockError(f"{name}, included by a deck, is missing")
+    return path.read_text().rstrip("\n").replace("$ROOT", str(ROOT))
 
 
 def simulate(deck, folder, settings, parameters=None, post=None):

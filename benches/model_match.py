@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Model against the transistor modulator at DC"""
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import model_bench  # noqa: E402
+from model_blocks import BlockError, environment, need, simulate  # noqa: E402
+from model import figures  # noqa: E402
+from model.estimate import FULL_SCALE  # noqa: E402
+from model.parameters import ModelError  # noqa: E402
+
+# The comparison runs at +0.3 V (-6 dBFS), the largest input of the DC rows. There the offset and
+# the gain error of integrator 1 and the reference drop all move the DC value, where 0 V would show
+# the offset alone, and the code toggles across the upper threshold, so that comparator's offset and
+# hysteresis place the integrators' path. In the model against the 20 transistor DC runs of the CI of
+# 6d2c4c6 the largest gap was at this level (0.031 %FS at ff_cold). One level of 78 clocks costs about
+# 1,000 s of one core, so a second level would double the bench.
+LEVEL_V = 0.3
+
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "dwa_cosim.so"
+
+
+def comparison_parameters(settings, blocks):
+    """The model at this corner with the terms that the transistor run has: no noise, no supply
+    ripple and no mismatch draw, the DAC units and adder capacitors as drawn."""
+    parameters = model_bench.static_parameters(settings, blocks)
+    for name in ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "jitter_s", "ripple_amplitude_v",
+                 "comparator_offset_sigma_v"):
+        if getattr(parameters, name) != 0:
+            raise ModelError(f"{name} must be off for the comparison, not {getattr(parameters, name)}")
+    if any(parameters.dac_unit_errors) or any(parameters.adder_gain_errors) or not parameters.dwa:
+        raise ModelError("the comparison needs the DAC and adder as drawn, with DWA")
+    return parameters
+
+
+def transistor_dc(settings, level_v):
+    """Loop estimate and DAC disagreements of the whole modulator at a DC input, by mod_dc and its
+    post script."""
+    if not COSIM_LIBRARY.is_file():
+        raise BlockError(f"{COSIM_LIBRARY} is missing: make cosim builds the DWA logic")
+    folder = Path(settings["SIGNOFF_DIR"]) / "mod_dc"
+    printed = simulate("benches/mod_dc.sp", folder, settings, dict(vin=level_v), post="benches/mod_post.py")
+    estimate_v, dac_errors = need(printed, ["dc_estimate_v", "dac_errors"], "mod_dc")
+    return estimate_v, int(dac_errors)
+
+
+def comparison(model_v, transistor_v):
+    """Model minus transistors in % of full scale, signed and as the magnitude that the row
+    bounds, so that a model reading low does not pass by its sign."""
+    for name, value in (("model", model_v), ("transistor", transistor_v)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"the {name} DC value is not a finite number: {value!r}")
+    signed_pct = (model_v - transistor_v) / FULL_SCALE * 100
+    return {"mean_err_signed_pct": signed_pct, "mean_err_pct": abs(signed_pct)}
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    try:
+        settings = environment()
+
+        # Measure the blocks that the comparison's terms need
+        blocks = model_bench.measure_loop_blocks(settings)
+        parameters = comparison_parameters(settings, blocks)
+        for name, value in dataclasses.asdict(parameters).items():
+            print(f"model_match: parameter {name} {value}", flush=True)
+
+        # Run the model and the transistors at the same input, one estimator for both
+        model_v = figures.dc_estimate(parameters, LEVEL_V)
+        print(f"model_match: model at {LEVEL_V} V gives {model_v:.6f} V", flush=True)
+        transistor_v, dac_errors = transistor_dc(settings, LEVEL_V)
+        errors = comparison(model_v, transistor_v)
+
+        report("level_v", LEVEL_V)
+        report("transistor_dc_v", transistor_v)
+        report("model_dc_v", model_v)
+        report("transistor_dac_errors", dac_errors)
+        for name, value in errors.items():
+            report(name, value)
+    except (BlockError, ModelError) as error:
+        print(f"model_match: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
