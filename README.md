@@ -104,8 +104,10 @@ over the corners, inputs or samples that the row runs, and the next column names
 | dwa_route | 0 violations | 0 | routed logic | | met |
 
 The model's `sndr` by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_hot) and 79.4 dB
-(ff_cold). `model_agreement` has no bench yet, because a `model_match` run at each corner would add
-about 3,000 CPU s to CI (`signoff/pending`). Outside CI, `make plots` on this run's folder compared
+(ff_cold). `model_agreement` had no bench in this run. Its bench `model_match` came later, and a
+single run of it at tt outside CI (`signoff sim signoff/vindsm.toml model_match --corner tt`, commit
+933ad29, 2026-12-25) read 0.0173 %FS: 0.299479 V from the model against 0.299375 V from the
+whole modulator (OTA1 extracted, the other blocks schematic) at +0.3 V, in 1,377 CPU s. Outside CI, `make plots` on this run's folder compared
 the model's loop estimate at each of the 20 `mod_dc` points with the transistor modulator's, and
 found at most 0.031 %FS between them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation,
 LVS with 73 devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked
@@ -223,7 +225,10 @@ give, not the output of a bench run.
 The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1)
 runs these decks at its corner through the corner's models and netlists, builds the parameters,
 writes them to `parameters.json` in its run folder for the datasheet's plots, and prints the
-figures. About 530 s of one core at tt.
+figures. About 530 s of one core at tt (`signoff sim` outside CI, 2026-12-25), almost all of it in
+the block runs: `ota1_settle` about 100 s, the six `int1_transfer` runs about 300 s, `ota1_noise` about 70 s, `comp_quant` about 46 s
+and the two gain runs about 30 s. The model's own figures take about 15 s (the overload search and
+the DC sweep about 5 s each).
 
 | Term | Block run |
 |---|---|
@@ -260,9 +265,29 @@ SNDR is 84.3 dB while the SNR without harmonics is 89.6 dB (88.6 dB from the lin
 NTF). Any small change of the loop moves that harmonic by a few 1e-11 V2, which limits how finely
 the `term_*_v2` figures resolve a small term, and is why they are averaged over starting phases.
 
+### Agreement with the transistors
+
+The `model_match` bench (`benches/model_match.py`, a command bench on the extracted OTA1) compares
+the model with the whole modulator at one DC input, +0.3 V. At its corner it runs the block decks
+of the static terms (`model_passives`, both gain runs, `ota1_settle`, `comp_quant` and the five
+`int1_transfer` levels) and builds the model's parameters with kT/C, OTA1 noise, jitter, supply
+ripple and the DAC mismatch draw off, since the transistor run has none of them. It then runs
+`mod_dc` with the DWA logic in d_cosim, so you must build the logic with `make cosim` first. Both
+DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). The run takes
+about 1,400 s of one core at tt, 1,000 s of it in the whole-modulator transient.
+
+| Figure | Definition |
+|---|---|
+| `transistor_dc_v` | Loop estimate of the `mod_dc` run, by `benches/mod_post.py` |
+| `model_dc_v` | Loop estimate of the model at the same input |
+| `mean_err_signed_pct` | Model minus transistors, in % of full scale |
+| `mean_err_pct` | Its magnitude, which `model_agreement` bounds |
+| `transistor_dac_errors` | Clocks of the `mod_dc` run whose integrator 1 step disagrees with the code |
+
 The model's tests (`tests/test_model.py`, `tests/test_sndr.py`) check the ideal loop against the
 loop equations, each term against its expected size, and the SNDR measurement on coherent sines of
-known amplitude and noise.
+known amplitude and noise. `tests/test_model_match.py` checks the comparison on known answers and
+its failure on a missing or garbled input.
 
 ## Verification
 
@@ -280,8 +305,11 @@ then finds no start-up at ss_cold (schematic: in the faults check of the CI run 
 patched core settled at 0.22 nA after a 1 us supply ramp and 0.33 nA after a 100 us ramp).
 `resistor_link_swapped.patch` links the rppd segments of OTA1's resistors at the wrong heads, and
 LVS of `signoff/ota1.toml` must fail. `dwa_pointer_modulo4.patch` lets the DWA pointer wrap modulo
-4, and `dwa_bench` must count failures (4201 in a run outside CI). The fault that must move a
-figure of the model is not planted yet (`fault-circuit-model` in `signoff/pending`).
+4, and `dwa_bench` must count failures (4201 in a run outside CI).
+`int1_small_sampling_units.patch` draws integrator 1's sampling units 10 um square in place of
+14.85 um, and the model's `sndr` must fail (model: 63.05 dB at tt with the patch on commit 933ad29
+against 80.00 dB on a clean clone of 614cf9a, each from `signoff sim signoff/vindsm.toml model
+--corner tt` outside CI on 2026-12-25).
 
 The DWA logic has three command benches without corners. `dwa_bench` (`benches/dwa_bench.sv` in
 Icarus) checks `rtl/dwa.sv` against a reference model of its own over every count sequence through
