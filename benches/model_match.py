@@ -14,12 +14,12 @@ from model import figures  # noqa: E402
 from model.estimate import FULL_SCALE  # noqa: E402
 from model.parameters import ModelError  # noqa: E402
 
-# The comparison runs at +0.3 V (-6 dBFS), the largest input of the DC rows. There the offset and
-# the gain error of integrator 1 and the reference drop all move the DC value, where 0 V would show
-# the offset alone, and the code toggles across the upper threshold, so that comparator's offset and
-# hysteresis place the integrators' path. In the model against the 20 transistor DC runs of the CI of
-# 6d2c4c6 the largest gap was at this level (0.031 %FS at ff_cold). One level of 78 clocks costs about
-# 1,000 s of one core, so a second level would double the bench.
+# Compare at +0.3 V (-6 dBFS), the largest input of the DC rows. There integrator 1's offset and
+# gain error and the reference drop all move the DC value (at 0 V only the offset would), and the
+# code toggles across the upper threshold, so that comparator's offset and hysteresis set the
+# integrators' path. The model's comparison with the 20 mod_dc runs of the CI run of commit 6d2c4c6
+# found its largest gap at this level (0.031 %FS, ff_cold). One level is kept because a level of
+# 78 whole-modulator clocks costs about 1,000 s of one core.
 LEVEL_V = 0.3
 
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "dwa_cosim.so"
