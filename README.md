@@ -107,7 +107,8 @@ The model's `sndr` by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_ho
 (ff_cold). `model_agreement` had no bench in this run. Its bench `model_match` came later, and a
 single run of it at tt outside CI (`signoff sim signoff/vindsm.toml model_match --corner tt`, commit
 933ad29, 2026-12-25) read 0.0173 %FS: 0.299479 V from the model against 0.299375 V from the
-whole modulator (OTA1 extracted, the other blocks schematic) at +0.3 V, in 1,377 CPU s. Outside CI, `make plots` on this run's folder compared
+whole modulator (OTA1 extracted, the other blocks schematic) at +0.3 V, in 1,377 CPU s. At ss_hot
+it read 0.0132 %FS (0.29950 V against 0.29942 V). The other two corners were not run. Outside CI, `make plots` on this run's folder compared
 the model's loop estimate at each of the 20 `mod_dc` points with the transistor modulator's, and
 found at most 0.031 %FS between them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation,
 LVS with 73 devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked
@@ -225,10 +226,17 @@ give, not the output of a bench run.
 The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1)
 runs these decks at its corner through the corner's models and netlists, builds the parameters,
 writes them to `parameters.json` in its run folder for the datasheet's plots, and prints the
-figures. About 530 s of one core at tt (`signoff sim` outside CI, 2026-12-25), almost all of it in
-the block runs: `ota1_settle` about 100 s, the six `int1_transfer` runs about 300 s, `ota1_noise` about 70 s, `comp_quant` about 46 s
-and the two gain runs about 30 s. The model's own figures take about 15 s (the overload search and
-the DC sweep about 5 s each).
+figures. It took 505 CPU s at tt (`signoff sim signoff/vindsm.toml model --corner tt`, commit
+933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
+
+| Step | Wall time at tt |
+|---|---|
+| `ota1_settle` | 96 s |
+| `int1_transfer`, six runs | 266 s |
+| `comp_quant` | 56 s |
+| `ota1_noise` | 40 s |
+| `ota1_gain` and `ota2_gain` | 28 s |
+| The model's own figures (sine runs, overload search, term powers, DC sweep, mismatch draws) | 13 s |
 
 | Term | Block run |
 |---|---|
@@ -273,8 +281,9 @@ of the static terms (`model_passives`, both gain runs, `ota1_settle`, `comp_quan
 `int1_transfer` levels) and builds the model's parameters with kT/C, OTA1 noise, jitter, supply
 ripple and the DAC mismatch draw off, since the transistor run has none of them. It then runs
 `mod_dc` with the DWA logic in d_cosim, so you must build the logic with `make cosim` first. Both
-DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). The run takes
-about 1,400 s of one core at tt, 1,000 s of it in the whole-modulator transient.
+DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). The run took
+1,377 CPU s at tt, 973 s of it in the whole-modulator transient, and 1,138 s at ss_hot (773 s),
+outside CI on 2026-12-25.
 
 | Figure | Definition |
 |---|---|
