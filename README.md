@@ -107,8 +107,10 @@ The model's `sndr` by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_ho
 (ff_cold). `model_agreement` had no bench in this run. Its bench `model_match` came later, and a
 single run of it at tt outside CI (`signoff sim signoff/vindsm.toml model_match --corner tt`, commit
 933ad29, 2026-12-25) read 0.0173 %FS: 0.299479 V from the model against 0.299375 V from the
-whole modulator (OTA1 extracted, the other blocks schematic) at +0.3 V, in 1,377 CPU s. At ss_hot
-it read 0.0132 %FS (0.29950 V against 0.29942 V). The other two corners were not run. Outside CI, `make plots` on this run's folder compared
+whole modulator (OTA1 extracted, the other blocks schematic) at +0.3 V, in 1,377 CPU s. The other
+corners, run the same way on the same commit, read 0.0171 %FS at ss_cold (0.299394 V against
+0.299291 V), 0.0132 %FS at ss_hot (0.299501 V against 0.299422 V) and 0.0325 %FS at ff_cold
+(0.299562 V against 0.299367 V), in 1,126, 1,138 and 1,247 CPU s. Outside CI, `make plots` on this run's folder compared
 the model's loop estimate at each of the 20 `mod_dc` points with the transistor modulator's, and
 found at most 0.031 %FS between them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation,
 LVS with 73 devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked
@@ -282,8 +284,8 @@ of the static terms (`model_passives`, both gain runs, `ota1_settle`, `comp_quan
 ripple and the DAC mismatch draw off, since the transistor run has none of them. It then runs
 `mod_dc` with the DWA logic in d_cosim, so you must build the logic with `make cosim` first. Both
 DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). The run took
-1,377 CPU s at tt, 973 s of it in the whole-modulator transient, and 1,138 s at ss_hot (773 s),
-outside CI on 2026-12-25.
+1,377 CPU s at tt, 973 s of it in the whole-modulator transient, and 1,126 to 1,247 s at the other
+corners (755 to 837 s), outside CI on 2026-12-25.
 
 | Figure | Definition |
 |---|---|
