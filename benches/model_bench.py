@@ -28,10 +28,10 @@ MISMATCH_SEED = 7
 JITTER_S = 10e-12
 
 # Comparator offset sigma at the comparator input, the largest of the three comparators inside the
-# quantizer over 30 fixed-seed samples (comp_quant: 4.60 mV at tt, 4.61 mV at ss_cold, the middle
-# comparator), and the adder's division of y at the comparators. A mismatch run cannot be part of
-# a run at one corner, so the figure is carried here.
-COMPARATOR_SIGMA_V = 4.61e-3
+# quantizer over 30 fixed-seed samples (comp_quant with the ladder taps started at their levels:
+# 4.58 mV at tt, 4.59 mV at ss_cold, the middle comparator), and the adder's division of y at the
+# comparators. A mismatch run cannot be part of a run at one corner, so the figure is carried here.
+COMPARATOR_SIGMA_V = 4.59e-3
 ADDER_DIVISION = 4.9
 
 # DAC patterns of int1_transfer whose average equals each input: element k high in the first (a)
