@@ -294,3 +294,86 @@ figures name the runs that made them; the rows' figures in CI are in the README'
        switches, DAC drive and chopper on a supply 20 mV higher, with the clock and DAC drive
        levels following it, and takes the ripple term from the change of its input error.
      - ``powerup_clocks``, ``bias_startup``, ``bias_startup_hot_bcs``, ``sndr_ripple`` (stretch).
+
+Review of the model, logic and layout
+-------------------------------------
+
+The project was reviewed again after the model, the DWA logic and the datasheet landed (commit
+614cf9a). The findings below are MR-1 to MR-6 of that review. MR-3 and MR-5 go beyond the
+specification and are left to the work that follows it (a dither mode, and a transistor sine
+against the model). Their figures name the runs that made them; the rows' figures in CI are in the
+README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR-1
+     - A whole-modulator clock cost 11 to 16 CPU s, and CI ran 77 to 101 of its 120 minutes, so
+       ``model_agreement`` and the model's planted fault had no room. 90% of a run is device
+       evaluation, and Magic's netlist of OTA1 simulates 203 MOS (one a finger, tied dummies
+       too) against 65 in its schematic.
+     - Serious
+     - Every bench simulates OTA1 from Magic's extraction with its parallel fingers merged and
+       its tied dummies dropped (``layout/merge_extracted.py``, given to both configurations as
+       ``extracted``; every capacitor kept, LVS matched). The kit's PSP model gives four separate
+       1 um fingers 23% more gate capacitance than one 4 um device of four fingers, so the merged
+       netlist is also the form the model is written for. ``bias_startup`` lets its step grow to
+       5 ns on the 100 us ramp. The 13-clock ``mod_dc`` deck at tt ran 140 s against 177 s, and
+       ``bias_startup`` at ss_cold 264 s against 632 s (doc/notes/ci-run-time.md).
+     - The before-and-after table in doc/notes/ci-run-time.md and the CI time in the README;
+       ``ci-time`` in ``signoff/pending`` while CI runs over 60 minutes.
+   * - MR-2
+     - At ss_hot the lower comparator inside the quantizer decided high at -9.26 mV and low at
+       -8.23 mV depending on its previous decision, so ``comparator_decision`` had no figure there
+       and the comparator term took the model's SNDR margin at ss_hot to 0.65 dB.
+     - Serious
+     - No node of the comparator holds the decision: saved at ss_hot 0.5 ns before the clock
+       falls, every node up to the set and clear inverters agreed within 0.1 mV after a high and
+       after a low decision. The testbench's ladder taps started near zero, because cap_cmim's
+       inner node ignores the ``.ic`` on its terminal, and the thresholds drifted over the first
+       six clocks while the lower comparator was searched. ``comp_quant`` now starts the inner
+       nodes at their taps and searches each threshold after a low and after a high decision
+       (doc/notes/comparator-hysteresis-tap-start.md). The comparator is unchanged.
+     - ``comparator_hysteresis`` (project row, at most 0.25 mV at every corner),
+       ``comparator_decision`` at every corner, and the model's ``sndr`` and
+       ``sndr_mismatch_min_db`` at ss_hot.
+   * - MR-3
+     - The loop's own tones cost SNDR at and below the test level (72.9 dB at -12 dBFS at tt) and
+       leave an idle tone of -75.0 dBFS near the inner DAC level.
+     - Serious
+     - Beyond the specification: a dither mode (an LFSR bit on a small capacitor at the adder),
+       left to the work that follows the specification.
+     - The model's SNDR against amplitude and its DC-sweep tone with the mode on and off, in that
+       later work.
+   * - MR-4
+     - The model's clock jitter was an assumed 10 ps of external clock, and the clock buffers'
+       own jitter was not simulated.
+     - Minor
+     - ``clock_jitter`` runs .noise on the phase 1 path from the pin to p1 with each of its four
+       stages in turn at its switching point, refers each stage's own noise to its input and
+       divides it by that input's slew on the sampling edge. The model bench runs it at its corner
+       and adds it to the external 10 ps in quadrature, and prints both parts and their terms
+       apart. It reads 0.08 ps at tt and 0.51 ps at ss_cold, the largest (``signoff sim`` of
+       clock_jitter, schematic, an estimate from .noise).
+     - ``jitter_clock_path_ps`` and ``term_clock_path_jitter_v2`` of the ``model`` bench at every
+       corner; ``tests/test_clock_jitter_post.py``.
+   * - MR-5
+     - No transistor run checks the model on a sine: ``model_agreement`` compares mean codes at DC.
+     - Minor
+     - Beyond the specification: the transistor modulator and the model on the same -6 dBFS sine,
+       their decimated outputs compared sample by sample outside CI, left to the work that follows
+       the specification.
+     - A make target of that later work, recorded in the datasheet.
+   * - MR-6
+     - ``model/benchlink.py`` imported the bench script ``benches/mod_post.py`` for full scale and
+       integrator gain, so the product model depended on a post script.
+     - Minor
+     - The model owns its full scale, integrator gain and DC estimate in ``model/estimate.py``, and
+       ``benches/mod_post.py`` imports them from it.
+     - ``tests/test_mod_post.py``, ``tests/test_model.py``, ``tests/test_model_match.py``.

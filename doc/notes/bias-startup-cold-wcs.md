@@ -62,9 +62,9 @@ of the CI of commit c52c798 took 9.4 minutes on average (about 1,700 CPU s more 
 corner, and no corner of the sign-off has ff transistors with wcs passives, so the figure above
 stands in `doc/notes/crossings.md`.
 
-## Stop at tt with OTA1's merged netlist (not kept)
+## Stop at tt with OTA1's merged netlist
 
-With OTA1 simulated from its extraction with the fingers merged (`ci-run-time.md`, not kept),
+With OTA1 simulated from its extraction with the fingers merged (`ci-run-time.md`) and 5 ns on both ramps,
 `bias_startup` at tt stopped on 'timestep too small' at node xbias.vn 4.194 us into the 1 us ramp.
 The last accepted time point was exactly the start of a phase 2 edge (4194.1625 ns), and xbias.vn
 sat at 0.305 V, moving by under 10 nV over the 12 points before it. A copy of the deck cut to 8 us
@@ -73,7 +73,7 @@ sat at 0.305 V, moving by under 10 nV over the 12 points before it. A copy of th
 none of which changed its 4247 time points, and ran through with the internal step under 4, 3 or
 2 ns (start-up 0.127, 0.127, 0.126 us). With 2 ns on the 1 us ramp and 5 ns on the 100 us ramp the
 six sign-off runs, the planted fault at ss_cold and (with 5 ns on both ramps) the ff_wcs crossing
-ran through on that netlist. On Magic's netlist the deck is unchanged.
+ran through on that netlist, which the sign-off now simulates, so the deck holds those two ceilings.
 
 ## Current state
 

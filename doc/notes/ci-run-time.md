@@ -186,45 +186,55 @@ window with the loop estimate). The `ci-time` row in `signoff/pending` holds the
 90 minutes as its best figure. `model_match` (a whole-modulator run at each corner) and a third
 fault wait for room.
 
-## OTA1's extraction with its fingers merged (fifth attempt, not kept)
+## OTA1's extraction with its fingers merged (fifth attempt)
 
 Magic's netlist of OTA1 simulates one device a finger, and tied dummies as devices: 203 MOS against
 65 in the schematic, of about 708 in the whole modulator. `layout/merge_extracted.py` (`make
 merged`) writes `build/merged/ota1.spice` from it, with parallel fingers of equal nets, model and
 length merged into one device with the summed width, finger count and junction areas, and tied
 dummies dropped. Every capacitor and resistor is kept, and the junction area and perimeter on each
-net and the gate width of each gate and model are the same as in Magic's netlist. Given to both
-configurations as `extracted`, `signoff run signoff/ota1.toml` ended SIGNOFF PASS: LVS 73 devices
-and 16 ports matched, 510.5 fF of wiring as before, DC gain 61.791 dB at ss_hot against 61.7907 dB
-with Magic's netlist, the other corners within 0.003 dB, and the layout fault still caught by LVS.
+net and the gate width of each gate and model are the same as in Magic's netlist. Both
+configurations take it as `extracted`. `signoff run signoff/ota1.toml` on it ended SIGNOFF PASS:
+LVS 73 devices and 16 ports matched, 510.5 fF of wiring as before, DC gain 61.791 dB at ss_hot
+against 61.7907 dB with Magic's netlist, the other corners within 0.003 dB, and the layout fault
+still caught by LVS.
 
-The merged netlist is not used, because OTA1 does not settle the same way in it. Runs of 2026-12-25,
-one ngspice thread each, side by side on a shared machine, in work clones (the folders are theirs),
+Runs of 2026-12-25, one ngspice thread each, side by side on a shared machine, in work clones,
 before on main at 614cf9a (Magic's netlist) and after with the merged one:
 
-| Deck, corner | Magic's netlist | Merged netlist | Folders (before, after) |
-|---|---|---|---|
-| `mod_dc` cut to 13 clocks, tt, 0.18 V | 177.2 s transient, 11,642 points | 140.3 s, 11,780 points; the same 14 codes, x1 at each phase 2 end within 0.16 mV | `build/mr1/mod13_base`, `build/mr1/mod13_merged` |
-| `bias_startup`, ss_cold, deck as on main | 99.7 + 532.0 s, 20,210 + 115,619 points; start-up 0.1238 and 4.2585 us | 55.3 + 274.1 s, 21,045 + 118,110 points; 0.1234 and 4.2594 us | `build/mr1/decks/bias_sscold_base_2n`, `bias_sscold_merged_2n` |
-| `int1_offset`, tt, samples 1 and 2 | 50 and 45 s | 24 and 27 s | `build/mr1/int1_base`, `int1_merged` |
-| `ota1_psrr`, tt, 2 samples | 32.2 CPU s | 13.1 CPU s | `build/mr1/ota1_psrr_base`, `ota1_psrr_merged` |
-| `ota1_settle`, tt | 45.68 ns | 39.16 ns (schematic 35.83 ns) | `build/mr1/model_base`, `model_merged` (the model's own run) |
-| `model`, tt | 482.7 CPU s, sndr 80.00 dB | 312.6 CPU s, sndr 79.12 dB | `build/mr1/model_base`, `model_merged` |
-| `model`, ss_hot | sndr 78.65 dB (CI of 6d2c4c6) | sndr 77.57 dB, the row missed | `build/mr1/model_merged_sshot` |
+| Deck, corner | Magic's netlist | Merged netlist |
+|---|---|---|
+| `mod_dc` cut to 13 clocks, tt, 0.18 V | 177.2 s transient, 11,642 points | 140.3 s, 11,780 points; the same 14 codes, x1 at each phase 2 end within 0.16 mV |
+| `bias_startup`, ss_cold, 2 ns on both ramps | 99.7 + 532.0 s, 20,210 + 115,619 points; start-up 0.1238 and 4.2585 us | 55.3 + 274.1 s, 21,045 + 118,110 points; 0.1234 and 4.2594 us |
+| `bias_startup`, ss_cold, 2 ns on the 1 us ramp and 5 ns on the 100 us ramp | | 264.2 s; 4.2613 us |
+| `int1_offset`, tt, samples 1 and 2 | 50 and 45 s | 24 and 27 s |
+| `ota1_psrr`, tt, 2 samples | 32.2 CPU s | 13.1 CPU s |
+| `ota1_settle`, tt | 45.68 ns | 39.16 ns (schematic 35.83 ns) |
+| `model`, tt | 482.7 CPU s, sndr 80.00 dB | 312.6 CPU s, sndr 79.12 dB |
+| `model`, ss_hot, comparator testbench of 614cf9a | sndr 78.65 dB (CI of 6d2c4c6) | sndr 77.57 dB |
+| `model`, ss_hot, taps started at their levels, clock path jitter added | sndr 79.79 dB | sndr 80.10 dB, lowest mismatch draw 79.26 dB |
 
-Among the model's parameters at tt, the settling time constant fell from 6.61 to 5.67 ns, the ripple
-gain rose by 24% and the third-order distortion by 3%, and the sine's HD3 went from -83.8 to
--82.2 dBc. The merged netlist settles between Magic's netlist and the schematic, so the merge changes
-what the PSP model computes for a multi-finger device beyond the summed geometry. Which quantity
-does it was not found. The merge would therefore move the locked settling row by about 14% in its
-favour and the locked SNDR row out of its limit, and both configurations keep Magic's netlist.
+The merged netlist settles between Magic's netlist and the schematic. The cause is the device
+model, not the merge: the kit's PSP model gives four separate 1 um fingers (w = 1u, ng = 1, the
+same total junction areas) 6.41 fF of gate capacitance and 3.02 fF of gate-drain capacitance at
+0.6 V, against 5.23 fF and 2.41 fF for one device of w = 4u and ng = 4, with the same drain
+current (sg13_lv_nmos at L = 0.13 um, tt, AC at 100 MHz, a deck outside the project). The drawn
+devices are multi-finger PCells, and the kit models a multi-finger device through its finger
+count, as the schematic does, so the merged netlist is the one the model is written for. Among the
+model's parameters at tt the settling time constant fell from 6.61 to 5.67 ns, the ripple gain
+rose by 24% and the third-order distortion by 3%, and the sine's HD3 went from -83.8 to -82.2 dBc.
+No row's verdict depends on the choice: with the comparator testbench's taps started at their
+levels, the model's sndr at ss_hot reads 79.79 dB on Magic's netlist and 80.10 dB on the merged one.
 
-With the merged netlist, `bias_startup` at tt also stopped on 'timestep too small' in its 1 us ramp
-(`bias-startup-cold-wcs.md`).
+With the merged netlist, `bias_startup` at tt stopped on 'timestep too small' 4.194 us into its
+1 us ramp with a 5 ns ceiling there (`bias-startup-cold-wcs.md`). The deck keeps 2 ns on the 1 us
+ramp and lets the 100 us ramp take 5 ns; all six runs of CI ran through that way, within 3 ns of the
+figures of the CI of 6d2c4c6, and the planted start-up fault at ss_cold still gave no figure.
 
-Had the merge been kept, the CI of 6d2c4c6 would have projected to about 28,750 CPU s (23% less),
-with the ratios above (`mod_dc` 0.79 for every whole-modulator bench, `bias_startup` 0.42 with
-5 ns on its 100 us ramp, `int1_offset` 0.54, `model` 0.65, the rest unchanged). Without it the CPU
-of CI is as in the table of the previous section. `mod_powerup` was left as it is: its 55 clocks
-after the release are the figure's search and window, and its 10 us wait is the start-up time that
-the `bias_startup` row allows, so no part of it is free of a gate.
+`mod_powerup` was left as it is: its 55 clocks after the release are the figure's search and window,
+and its 10 us wait is the start-up time that the `bias_startup` row allows, so no part of it is free
+of a gate.
+
+Projected on the CI of 6d2c4c6 with the ratios above (`mod_dc` 0.79 for every whole-modulator
+bench, `bias_startup` 0.42, `int1_offset` 0.54, `model` 0.65, `ota1_psrr` 0.41, the rest unchanged),
+the same benches take about 28,500 CPU s against 37,600, 24% less.
