@@ -247,7 +247,7 @@ figures. It took 505 CPU s at tt (`signoff sim signoff/vindsm.toml model --corne
 | OTA1 noise | `ota1_noise` and its post script, chopped flicker plus sampled white, an estimate from .noise |
 | Finite gain | `ota1_gain` and `ota2_gain`, lowest gain over +-0.4 V |
 | Settling | `ota1_settle`, its 0.1% time taken as linear settling |
-| Comparator thresholds and hysteresis | `comp_quant` without mismatch, the widest inverted bracket as hysteresis |
+| Comparator thresholds and hysteresis | `comp_quant` without mismatch, each threshold searched after a low and after a high decision, the widest difference as hysteresis |
 | Offset, gain error, distortion | `int1_transfer` at five DC levels, fitted (`doc/notes/integrator1-transfer.md`) |
 | Supply ripple | `int1_transfer` at zero input on a supply 20 mV higher, clock and DAC drive levels following it |
 | DAC mismatch | one fixed draw at the kit's cap_cmim sigma for the unit's area |
@@ -264,7 +264,7 @@ to the edge's large-signal gain (about 17 against 0.3 for the last stage at tt),
 full gain never appears during an edge. The model adds the result to the external clock's jitter
 in quadrature and prints both (`jitter_external_ps`, `jitter_clock_path_ps`) and their terms apart.
 
-Two inputs are not simulated at the corner: the comparator offset sigma (4.61 mV, the largest of
+Two inputs are not simulated at the corner: the comparator offset sigma (4.59 mV, the largest of
 the 30-sample `comp_quant` runs at tt and ss_cold, times the adder's 4.9), because a mismatch run
 cannot be part of a run at one corner, and the external clock's jitter (10 ps rms at the phase 1
 pin), which comes from outside the modulator. Both stand in `signoff/pending` under
@@ -272,7 +272,7 @@ pin), which comes from outside the modulator. Both stand in `signoff/pending` un
 
 | Figure | Definition |
 |---|---|
-| `sndr_db` | SNDR of the output code at -6 dBFS, 83 cycles (6.48 kHz) in 65536 clocks, Hann window, so HD2 and HD3 fall in band |
+| `sndr_db` | SNDR of the output code at -6 dBFS on a clean supply, 83 cycles (6.48 kHz) in 65536 clocks, Hann window, so HD2 and HD3 fall in band |
 | `snr_db` | The same with the in-band harmonics left out |
 | `sndr_ripple_db` | `sndr_db` with 20 mV of supply ripple at 10 kHz times `ripple_gain_v_per_v` |
 | `overload_free_dbfs` | Largest level of a grid from -12 to 0 dBFS in 0.1 dB steps below the first level at which \|y\| exceeds 0.8 V or either integrator leaves 1 V, worst of the nominal thresholds, all thresholds up and down by 3 sigma of the comparator offset, and the outer two moved out |
