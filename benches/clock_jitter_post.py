@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Jitter of the sampling edge from the noise of its clock path"""
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -29,7 +28,6 @@ EDGE_START = 92.6e-9
 EDGE_COLUMNS = {"time": "time", "vdd": "v(vdd)", "phi1": "v(phi1)", "n1b": "v(xclk.n1b)", "n1": "v(xclk.n1)",
                 "x1": "v(xclk.x1)", "p1": "v(p1)"}
 DEVICE_TOTAL = re.compile(rf"^onoise_total_n\.{INSTANCE}\.([a-z0-9_]+)\.[np]sg13_lv_[np]mos$")
-ERRORS = (mod_post.PostError, ota1_noise_post.PostError)
 
 
 def stage_devices(text):
@@ -67,7 +65,10 @@ def edge_slew(time, signal, level, start):
 
 def stage_noise(path, devices, extra=()):
     """Sum of the integrated output noise (V2) of the named devices in one .noise run."""
-    names, table = ota1_noise_post.read_raw(path)
+    try:
+        names, table = ota1_noise_post.read_raw(path)
+    except ota1_noise_post.PostError as error:
+        raise mod_post.PostError(str(error)) from None
     if table.shape[0] != 1:
         raise mod_post.PostError(f"{path} holds {table.shape[0]} points, not one integrated value")
     totals = {}
@@ -125,19 +126,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    print(f"clock_jitter_post: reading {folder}", file=sys.stderr)
-    try:
-        result = figures(folder)
-    except ERRORS as error:
-        print(f"error: {error}")
-        return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not finite")
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return mod_post.print_figures(argv, ".", figures)
 
 
 if __name__ == "__main__":

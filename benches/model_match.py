@@ -59,12 +59,6 @@ def comparison(model_v, transistor_v):
     return {"mean_err_signed_pct": signed_pct, "mean_err_pct": abs(signed_pct)}
 
 
-def report(name, value):
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def main():
     try:
         settings = environment()
@@ -81,12 +75,12 @@ def main():
         transistor_v, dac_errors = transistor_dc(settings, LEVEL_V)
         errors = comparison(model_v, transistor_v)
 
-        report("level_v", LEVEL_V)
-        report("transistor_dc_v", transistor_v)
-        report("model_dc_v", model_v)
-        report("transistor_dac_errors", dac_errors)
+        model_bench.report("level_v", LEVEL_V)
+        model_bench.report("transistor_dc_v", transistor_v)
+        model_bench.report("model_dc_v", model_v)
+        model_bench.report("transistor_dac_errors", dac_errors)
         for name, value in errors.items():
-            report(name, value)
+            model_bench.report(name, value)
     except (BlockError, ModelError) as error:
         print(f"model_match: {error}", flush=True)
         return 1

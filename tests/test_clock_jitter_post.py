@@ -168,13 +168,13 @@ def test_garbled_noise_run_fails(tmp_path, capsys):
 
 def test_stage_device_absent_fails(tmp_path):
     write_run(tmp_path, cells=CELLS.replace("XMP1X2 p1 x1", "XMP1X9 p1 x1"))
-    with pytest.raises(post.ERRORS, match="xmp1x9"):
+    with pytest.raises(post.mod_post.PostError, match="xmp1x9"):
         post.figures(tmp_path)
 
 
 def test_node_without_driver_fails(tmp_path):
     write_run(tmp_path, cells=CELLS.replace("XMN1X1 x1", "XMN1X1 x9").replace("XMP1X1 x1", "XMP1X1 x9"))
-    with pytest.raises(post.ERRORS, match="drives x1"):
+    with pytest.raises(post.mod_post.PostError, match="drives x1"):
         post.figures(tmp_path)
 
 
@@ -184,5 +184,5 @@ def test_edge_that_never_crosses_fails(tmp_path):
     cut = [line for line in text if not line.strip() or line.startswith(" time")
            or float(line.split()[0]) < 92.5e-9]
     (tmp_path / post.EDGE_RECORD).write_text("\n".join(cut))
-    with pytest.raises(post.ERRORS):
+    with pytest.raises(post.mod_post.PostError):
         post.figures(tmp_path)
