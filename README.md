@@ -64,15 +64,19 @@ quantization noise.
 ## Results
 
 All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-25, commit
-6d2c4c6, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
-`signoff/vindsm.toml` (SIGNOFF OPEN: every row measured is met, and what is open stands in
-`signoff/pending`). Only SIGNOFF PASS is signed off; with `model_agreement` still to come, the
-modulator's run ends SIGNOFF OPEN at best. `doc/datasheet.md` gives the same figures for a
-designer who integrates the IP.
+3db1b68, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
+`signoff/vindsm.toml` (SIGNOFF PASS: every row is met and every planted fault caught). Only
+SIGNOFF PASS is signed off. `signoff/pending` still holds two items of the project's own (the
+model's two inputs from outside a corner's run, and the CI time). `doc/datasheet.md` gives the same
+figures for a designer who integrates the IP.
 
 Source: "extracted" means OTA1 as drawn (`layout/ota1.py`), extracted by the sign-off with its
-wiring capacitance, and every other block from its schematic; every bench that holds OTA1 runs it
-so (the run folders' `cells.spice` carry the extracted subcircuit). The sign-off's own table words
+wiring capacitance, its parallel fingers merged and its tied dummies dropped by
+`layout/merge_extracted.py`, and every other block from its schematic; every bench that holds OTA1
+runs it so (the run folders' `cells.spice` carry the extracted subcircuit). The kit's device model
+gives a finger simulated as a device of its own more gate capacitance than the same finger inside
+a multi-finger device, so Magic's netlist, one device a finger, settled OTA1 about 14% slower than
+the merged one (`doc/notes/ci-run-time.md`). The sign-off's own table words
 every row "met on the schematic" all the same. "schematic" means a bench without OTA1. "model"
 means the behavioural model with its parameters from block runs at the same corner, OTA1 extracted
 among them. "routed logic" means the DWA logic through the stock flow. Each figure is the worst
@@ -80,84 +84,89 @@ over the corners, inputs or samples that the row runs, and the next column names
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
-| ota1_settling | <= 70 ns | 58.5 ns | extracted | ss_hot | met |
-| ota1_phase_margin | >= 60 deg | 87.2 deg | extracted | ff_cold | met |
-| ota1_cm_phase_margin | >= 45 deg | 87.7 deg | extracted | ff_cold | met |
+| ota1_settling | <= 70 ns | 55.2 ns | extracted | ss_hot | met |
+| ota1_phase_margin | >= 60 deg | 87.8 deg | extracted | ff_cold | met |
+| ota1_cm_phase_margin | >= 45 deg | 87.8 deg | extracted | ff_cold | met |
 | ota1_dc_gain | >= 55 dB | 61.8 dB | extracted | ss_hot | met |
-| ota1_psrr | >= 50 dB | 78.6 dB | extracted, 30 mismatch samples | tt, sample 11 | met |
+| ota1_psrr | >= 50 dB | 74.2 dB | extracted, 30 mismatch samples | tt, sample 26 | met |
 | ota2_phase_margin | >= 60 deg | 77.2 deg | schematic, worse of both phase networks | ss_cold | met |
 | ota2_cm_phase_margin | >= 45 deg | 81.0 deg | schematic | ss_hot | met |
 | bias_startup | <= 10 us | 4.26 us | extracted (OTA branches as load) | ss_cold | met |
-| dc_tracking | <= 0.5 %FS | 0.186 %FS | extracted, whole modulator | ss_cold, vin = -0.3 V | met |
-| int1_swing | <= 0.4 V | 0.289 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.11 V margin |
-| int2_swing | <= 0.4 V | 0.243 V | extracted, whole modulator | tt, vin = -0.21 V | met |
-| peak_tracking | <= 0.5 %FS | 0.159 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
+| dc_tracking | <= 0.5 %FS | 0.186 %FS | extracted, whole modulator | ff_cold, vin = -0.3 V | met |
+| int1_swing | <= 0.4 V | 0.290 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.11 V margin |
+| int2_swing | <= 0.4 V | 0.244 V | extracted, whole modulator | tt, vin = -0.21 V | met |
+| peak_tracking | <= 0.5 %FS | 0.163 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
 | power | <= 0.6 mW | 0.296 mW | extracted, whole modulator | tt, vin = 0 | met |
-| sndr | >= 78 dB | 78.65 dB | model | ss_hot | met, 0.65 dB margin |
-| overload_free | >= -3 dBFS | -1.3 dBFS | model, thresholds moved 3 sigma both ways | ss_hot | met |
-| sndr_ripple (stretch) | >= 74 dB | 78.65 dB | model, 20 mV at 10 kHz | ss_hot | printed, met |
-| model_agreement | <= 0.5 %FS | none | model against the transistor modulator, not built | | pending |
+| sndr | >= 78 dB | 79.28 dB | model | ff_cold | met, 1.28 dB margin |
+| overload_free | >= -3 dBFS | -1.2 dBFS | model, thresholds moved 3 sigma both ways | ff_cold | met |
+| sndr_ripple (stretch) | >= 74 dB | 79.11 dB | model, 20 mV at 10 kHz | ff_cold | printed, met |
+| model_agreement | <= 0.5 %FS | 0.032 %FS | model against the whole modulator at +0.3 V, OTA1 extracted | ff_cold | met |
 | dwa_bench | 0 failures | 0 | logic bench in Icarus, 36,586 checks | | met |
 | dwa_reset | 0 unknown outputs | 0 | Icarus reset test, 228 output bits | | met |
 | dwa_setup_slack | >= 0 ns | 0.381 ns | routed logic, 5% derate | slow Liberty | met |
 | dwa_hold_slack | >= 0 ns | 0.109 ns | routed logic, 5% derate | fast Liberty | met |
 | dwa_route | 0 violations | 0 | routed logic | | met |
 
-The model's `sndr` by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_hot) and 79.4 dB
-(ff_cold). `model_agreement` had no bench in this run. Its bench `model_match` came later, and a
-single run of it at tt outside CI (`signoff sim signoff/vindsm.toml model_match --corner tt`, commit
-933ad29, 2026-12-25) read 0.0173 %FS: 0.299479 V from the model against 0.299375 V from the
-whole modulator (OTA1 extracted, the other blocks schematic) at +0.3 V, in 1,377 CPU s. The other
-corners, run the same way on the same commit, read 0.0171 %FS at ss_cold (0.299394 V against
-0.299291 V), 0.0132 %FS at ss_hot (0.299501 V against 0.299422 V) and 0.0325 %FS at ff_cold
-(0.299562 V against 0.299367 V), in 1,126, 1,138 and 1,247 CPU s. Outside CI, `make plots` on this run's folder compared
-the model's loop estimate at each of the 20 `mod_dc` points with the transistor modulator's, and
-found at most 0.031 %FS between them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no violation,
-LVS with 73 devices and 16 ports matched, 510.5 fF of extracted wiring, 6967 um2, and the locked
-DC-gain row at 61.8 dB (ss_hot, extracted).
+The model's `sndr` by corner is 79.29 dB (tt), 81.91 dB (ss_cold), 80.07 dB (ss_hot) and
+79.28 dB (ff_cold). Its lowest SNDR over the 16 capacitor-mismatch draws is 79.35, 81.58, 79.52 and
+78.57 dB, so every draw clears the row; at ss_hot the lowest draw read 77.84 dB in the CI of
+614cf9a, before the comparator testbench's ladder taps were started at their levels (review
+finding MR-2). `model_agreement` compares the model and the whole modulator at +0.3 V: the model
+reads 0.299472, 0.299393, 0.299493 and 0.299548 V against 0.299363, 0.299298, 0.299416 and
+0.299354 V from the transistors at tt, ss_cold, ss_hot and ff_cold (+0.018, +0.016, +0.013 and
++0.032 %FS). Outside CI, `make plots` on this run's folder compared the model's loop estimate at
+each of the 20 `mod_dc` points with the transistor modulator's, and found at most 0.031 %FS between
+them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no
+violation, LVS with 73 devices and 16 ports matched, 510.5 fF and 8 resistors of extracted wiring,
+6967 um2, and the locked DC-gain row at 61.8 dB (ss_hot, extracted).
+
+The three planted faults of the modulator were caught in the same run: the bias without its
+start-up pull-down gave no start-up figure at ss_cold, the DWA pointer that wraps modulo 4 gave
+4201 bench failures, and integrator 1's sampling units drawn 10 um square gave a model SNDR of
+62.9 to 64.0 dB. The layout fault of OTA1 was caught by LVS.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
-| ota1_noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
-| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.172 %FS | extracted, 30 fixed-seed samples, 8 measured clocks | tt | met |
+| ota1_noise | <= 1.2e-10 V2 | 8.08e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
+| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.166 %FS | extracted, 30 fixed-seed samples, 8 measured clocks | tt | met |
 | ota1_dc_gain_hot_bcs | >= 55 dB | 58.2 dB | extracted | ss, 1.08 V, 105 C, bcs | met |
-| ota1_settling_hot_bcs | <= 70 ns | 40.5 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
+| ota1_settling_hot_bcs | <= 70 ns | 38.9 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
 | bias_startup_hot_bcs | <= 10 us | 2.27 us | extracted (OTA branches as load) | ss, 1.08 V, 105 C, bcs | met |
-| ota1_settling_cold_wcs | <= 70 ns | 61.7 ns | extracted | ss, 1.08 V, -40 C, wcs | met |
+| ota1_settling_cold_wcs | <= 70 ns | 60.9 ns | extracted | ss, 1.08 V, -40 C, wcs | met |
 | bias_startup_cold_wcs | <= 10 us | 4.41 us | extracted (OTA branches as load) | ss, 1.08 V, -40 C, wcs | met |
 | powerup_clocks | <= 20 clocks | 1 | extracted, whole modulator | tt and ss_cold | met |
 | dac_code_agreement | 0 clocks | 0 | extracted, whole modulator, 20 runs | all | met |
 | ramp_dac_agreement | 0 clocks | 0 | extracted, whole modulator on a -0.45 to +0.45 V ramp, 62 clocks | tt | met |
-| ramp_tracking | <= 0.5 %FS | 0.235 %FS | extracted, whole modulator on the ramp | tt | met |
-| comparator_decision | <= 3 ns at 1 mV | 1.92 ns, none at ss_hot | schematic, inside the quantizer | ss_cold | pending: at ss_hot the lower comparator's hysteresis exceeds the 1 mV overdrive |
-| comparator_offset | sigma <= 5 mV | 4.61 mV | schematic, inside the quantizer, 30 fixed-seed samples | ss_cold, middle comparator | met |
-| comparator_offset_low | sigma <= 5 mV | 3.45 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
-| comparator_offset_high | sigma <= 5 mV | 3.74 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
+| ramp_tracking | <= 0.5 %FS | 0.242 %FS | extracted, whole modulator on the ramp | tt | met |
+| comparator_decision | <= 3 ns at 1 mV | 2.12 ns | schematic, inside the quantizer | ss_hot | met |
+| comparator_hysteresis | <= 0.25 mV | 0.041 mV | schematic, inside the quantizer, each threshold after a low and after a high decision | ss_hot | met |
+| comparator_offset | sigma <= 5 mV | 4.59 mV | schematic, inside the quantizer, 30 fixed-seed samples | ss_cold, middle comparator | met |
+| comparator_offset_low | sigma <= 5 mV | 3.74 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
+| comparator_offset_high | sigma <= 5 mV | 3.73 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
 | clock_edges | <= 0.5 ns | 0.433 ns | schematic | ss_hot | met |
 | clock_gap | >= 2 ns | 3.45 ns | schematic | ss_hot | met |
 | dac_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
 | chopper_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
 | chopper_period | 390.5 to 390.75 ns | 390.625 ns | schematic | all corners | met |
 | chopper_delay | <= 2.5 ns | 1.53 ns | schematic | ss_hot | met |
-| quantizer_low_threshold | -0.45 to -0.35 V | -0.4375 to -0.3844 V | schematic, inside the quantizer | ss_hot, ss_cold | met |
-| quantizer_mid_threshold | -0.02 to 0.02 V | 0.0006 V | schematic, inside the quantizer | ff_cold | met |
-| quantizer_high_threshold | 0.35 to 0.45 V | 0.3855 to 0.4124 V | schematic, inside the quantizer | ss_cold, ff_cold | met |
-| quantizer_top_plate | >= -0.1 V | -0.028 V | schematic, inside the quantizer | ff_cold | met |
+| quantizer_low_threshold | -0.45 to -0.35 V | -0.4124 to -0.3853 V | schematic, inside the quantizer | ff_cold, ss_cold | met |
+| quantizer_mid_threshold | -0.02 to 0.02 V | -0.00004 V | schematic, inside the quantizer | tt | met |
+| quantizer_high_threshold | 0.35 to 0.45 V | 0.3854 to 0.4124 V | schematic, inside the quantizer | ss_cold, ff_cold | met |
+| quantizer_top_plate | >= -0.1 V | -0.027 V | schematic, inside the quantizer | ff_cold | met |
 
 The comparator rows run the three comparators inside the quantizer with the clock generator's
 phases (`comp_quant`, review finding FC-6); outside it, with the bottom-plate switches held on, the
-offset sigma was 3.88 mV (`doc/notes/comparator-in-quantizer.md`). At ss_hot the lower comparator
-sits 37.5 mV below its nominal threshold at y, and its search closed a bracket inverted by
-1.03 mV at the comparator, a sign of hysteresis that the model takes as 4.9 mV at y. In the CI run
-the row `comparator_decision` read 2.12 ns at ss_hot, from the upper comparator, while the lower
-one's timing clock decided against its aim. The deck now withholds the figure in that case, so the
-row has no figure at ss_hot and stands in `signoff/pending` (a change made after the CI run, checked
-with `signoff sim` at ss_hot and tt).
+offset sigma was 3.88 mV (`doc/notes/comparator-in-quantizer.md`). `comp_quant` starts the ladder
+taps at their levels and searches each threshold to 0.1 mV twice, once in clocks that follow a low
+decision and once in clocks that follow a high one. The hysteresis of 1.03 mV that the lower
+comparator seemed to show at ss_hot in earlier runs came from the taps settling during the search,
+not from the comparator (`doc/notes/comparator-hysteresis-tap-start.md`). The 0.041 mV at three
+corners is the resolution of the middle comparator's first bracket.
 
 `int1_swing` has at least the 10% margin that review finding FC-5 asked for (0.36 V) at every
-corner: the largest x1 over the five levels is 0.289 V (tt), 0.243 V (ss_cold), 0.272 V (ff_cold)
+corner: the largest x1 over the five levels is 0.290 V (tt), 0.237 V (ss_cold), 0.274 V (ff_cold)
 and 0.258 V (ss_hot), taken over 64 measured clocks a level (`doc/notes/modulator-run-time.md` on
 what the shorter window gives up; the CI run of commit ef4855f, over 128 clocks, gave 0.290 V at tt).
 `doc/notes/integrator1-kick.md` gives the levels between the five. Beyond the four corners of CI,
@@ -228,8 +237,9 @@ give, not the output of a bench run.
 The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1)
 runs these decks at its corner through the corner's models and netlists, builds the parameters,
 writes them to `parameters.json` in its run folder for the datasheet's plots, and prints the
-figures. It took 505 CPU s at tt (`signoff sim signoff/vindsm.toml model --corner tt`, commit
-933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
+figures. Its four runs took 1,394 CPU s in the CI of 3db1b68, about 350 s a corner. Before OTA1's
+fingers were merged it took 505 CPU s at tt (`signoff sim signoff/vindsm.toml model --corner tt`,
+commit 933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
 
 | Step | Wall time at tt |
 |---|---|
@@ -296,9 +306,8 @@ of the static terms (`model_passives`, both gain runs, `ota1_settle`, `comp_quan
 `int1_transfer` levels) and builds the model's parameters with kT/C, OTA1 noise, jitter, supply
 ripple and the DAC mismatch draw off, since the transistor run has none of them. It then runs
 `mod_dc` with the DWA logic in d_cosim, so you must build the logic with `make cosim` first. Both
-DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). The run took
-1,377 CPU s at tt, 973 s of it in the whole-modulator transient, and 1,126 to 1,247 s at the other
-corners (755 to 837 s), outside CI on 2026-12-25.
+DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). Its four runs
+took 3,874 CPU s in the CI of 3db1b68, about 970 s a corner.
 
 | Figure | Definition |
 |---|---|
@@ -331,9 +340,8 @@ patched core settled at 0.22 nA after a 1 us supply ramp and 0.33 nA after a 100
 LVS of `signoff/ota1.toml` must fail. `dwa_pointer_modulo4.patch` lets the DWA pointer wrap modulo
 4, and `dwa_bench` must count failures (4201 in a run outside CI).
 `int1_small_sampling_units.patch` draws integrator 1's sampling units 10 um square in place of
-14.85 um, and the model's `sndr` must fail (model: 63.05 dB at tt with the patch on commit 933ad29
-against 80.00 dB on a clean clone of 614cf9a, each from `signoff sim signoff/vindsm.toml model
---corner tt` outside CI on 2026-12-25).
+14.85 um, and the model's `sndr` must fail (model: 62.9 to 64.0 dB over the four corners in the
+faults check of the CI of 3db1b68, against 79.3 to 81.9 dB without the patch).
 
 The DWA logic has three command benches without corners. `dwa_bench` (`benches/dwa_bench.sv` in
 Icarus) checks `rtl/dwa.sv` against a reference model of its own over every count sequence through
@@ -372,16 +380,18 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 90 minutes (5430 s) on
-commit 6d2c4c6, on 2026-12-25: under the 120 minutes that CI may take, but over the 60 it should
-stay under and three times the 30 it aims at. The modulator's spec check took 4755 s and its faults
-check 590 s. The runs add up to about 37,600 CPU s. The 20 `mod_dc` runs of 78 clocks took 19,560 s,
-`bias_startup` 4,199 s, `comp_quant` 2,938 s over 64 runs, the two `mod_powerup` runs 2,779 s, the
-four `model` runs 1,860 s and the two `mod_peak` runs 1,728 s. A whole-modulator clock costs 11 to
-16 CPU s with the chopper-stabilised, extracted OTA1 and XSPICE's trtol of 1
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 81 minutes (4903 s) on
+commit 3db1b68, on 2026-12-25: under the 100 minutes that this project allows itself of the 120
+that CI may take, but over the 60 it should stay under and far over the 30 it aims at. The
+modulator's spec check took 4211 s and its faults check 630 s. From the run folders (start and end
+of each run, eight at a time) the spec check took about 33,300 CPU s: the 20 `mod_dc` runs of 78
+clocks 15,029 s, `comp_quant` 4,755 s over 64 runs, the four `model_match` runs 3,874 s, the two
+`mod_powerup` runs 2,227 s, `bias_startup` 1,867 s over 6 runs, the four `model` runs 1,394 s and
+the two `mod_peak` runs 1,373 s. A whole-modulator clock costs 9.0 to 10.5 CPU s with the
+chopper-stabilised OTA1 from its merged extraction and XSPICE's trtol of 1
 (`doc/notes/modulator-timestep-trtol.md`). `doc/notes/ci-run-time.md` records the attempts to
-shorten CI and why it stays open, and `doc/notes/modulator-run-time.md` why the decks run 12 + 64
-clocks.
+shorten CI, the before-and-after figures of each, and why the item stays open, and
+`doc/notes/modulator-run-time.md` why the decks run 12 + 64 clocks.
 
 ## Layout of the repository
 

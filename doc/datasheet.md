@@ -67,76 +67,82 @@ with the output v at -0.6, -0.2, +0.2 or +0.6 V and thresholds at -0.4, 0 and +0
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit 6d2c4c6 (2026-12-25), which ran
-`signoff run` on both configurations. The comparator decision time is the exception: after that run the bench
-was made to withhold a decision that the hysteresis left untimed, and its ss_hot result (no figure)
-comes from
-`signoff sim` at ss_hot and tt after the change. "Extracted" means OTA1 as drawn and extracted, with every
-other block from its schematic. "Schematic" means a bench without OTA1. "Model" means the
-behavioural model of `model/` with each parameter from a block simulation at the same corner, the
-blocks again with OTA1 extracted. Each figure is the worst over the corners, inputs or samples of
-its row.
+Every figure below comes from the clean-clone CI run of commit 3db1b68 (2026-12-25), which ran
+`signoff run` on both configurations and ended SIGNOFF PASS for each. "Extracted" means OTA1 as
+drawn and extracted, its parallel fingers merged, with every other block from its schematic.
+"Schematic" means a bench without OTA1. "Model" means the behavioural model of `model/` with each
+parameter from a block simulation at the same corner, the blocks again with OTA1 extracted. Each
+figure is the worst over the corners, inputs or samples of its row.
 
 | Quantity | Limit | Figure | Source | Worst at |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 20 kHz | >= 78 dB | 78.65 dB | model | ss_hot |
-| Overload-free input, thresholds moved 3 sigma | >= -3 dBFS | -1.3 dBFS | model | ss_hot |
-| SNDR with 20 mV of 10 kHz supply ripple | >= 74 dB (goal) | 78.65 dB | model | ss_hot |
-| DC tracking, mean code minus input, up to -6 dBFS | <= 0.5 %FS | 0.186 %FS | extracted | ss_cold, -0.3 V |
-| DC tracking at -3 dBFS | <= 0.5 %FS | 0.159 %FS | extracted | tt, -0.424 V |
-| Integrator 1 swing, DC up to -6 dBFS | <= 0.4 V | 0.289 V | extracted | tt, -0.21 V |
-| Integrator 2 swing, DC up to -6 dBFS | <= 0.4 V | 0.243 V | extracted | tt, -0.21 V |
+| SNDR at -6 dBFS, 20 kHz | >= 78 dB | 79.28 dB | model | ff_cold |
+| Overload-free input, thresholds moved 3 sigma | >= -3 dBFS | -1.2 dBFS | model | ff_cold |
+| SNDR with 20 mV of 10 kHz supply ripple | >= 74 dB (goal) | 79.11 dB | model | ff_cold |
+| Model mean code against the transistors at +0.3 V | <= 0.5 %FS | 0.032 %FS | model and extracted | ff_cold |
+| DC tracking, mean code minus input, up to -6 dBFS | <= 0.5 %FS | 0.186 %FS | extracted | ff_cold, -0.3 V |
+| DC tracking at -3 dBFS | <= 0.5 %FS | 0.163 %FS | extracted | tt, -0.424 V |
+| Integrator 1 swing, DC up to -6 dBFS | <= 0.4 V | 0.290 V | extracted | tt, -0.21 V |
+| Integrator 2 swing, DC up to -6 dBFS | <= 0.4 V | 0.244 V | extracted | tt, -0.21 V |
 | Untrimmed input offset, mean and 3 sigma | within +-0.5 %FS | see below | extracted, 30 samples | tt |
 | Power, supply and references | <= 0.6 mW | 0.296 mW | extracted | tt |
 | Clocks to convert after power-up | <= 20 | 1 | extracted | tt and ss_cold |
-| OTA1 settling to 0.1% of a full reference step | <= 70 ns | 58.5 ns | extracted | ss_hot |
-| OTA1 phase margin | >= 60 deg | 87.2 deg | extracted | ff_cold |
+| OTA1 settling to 0.1% of a full reference step | <= 70 ns | 55.2 ns | extracted | ss_hot |
+| OTA1 phase margin | >= 60 deg | 87.8 deg | extracted | ff_cold |
 | OTA1 DC gain over +-0.4 V | >= 55 dB | 61.8 dB | extracted | ss_hot |
-| OTA1 differential PSRR at 10 kHz | >= 50 dB | 78.6 dB | extracted, 30 samples | tt |
-| OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 7.97e-11 V2 | extracted | ss_hot |
-| Comparator offset sigma inside the quantizer | <= 5 mV | 4.61 mV | schematic, 30 samples | ss_cold, middle comparator |
-| Comparator decision at 1 mV inside the quantizer | <= 3 ns | 1.92 ns; not timed at ss_hot, where the lower comparator's hysteresis exceeds 1 mV | schematic | ss_cold |
+| OTA1 differential PSRR at 10 kHz | >= 50 dB | 74.2 dB | extracted, 30 samples | tt |
+| OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 8.08e-11 V2 | extracted | ss_hot |
+| Comparator offset sigma inside the quantizer | <= 5 mV | 4.59 mV | schematic, 30 samples | ss_cold, middle comparator |
+| Comparator decision at 1 mV inside the quantizer | <= 3 ns | 2.12 ns | schematic | ss_hot |
+| Comparator hysteresis inside the quantizer | <= 0.25 mV | 0.041 mV | schematic | ss_hot |
 | Bias start-up | <= 10 us | 4.26 us | extracted | ss_cold |
 | DWA logic, slow corner setup slack with 5% derate | >= 0 ns | 0.381 ns | routed logic | slow Liberty |
 | DWA logic, fast corner hold slack with 5% derate | >= 0 ns | 0.109 ns | routed logic | fast Liberty |
 
-The model's SNDR by corner is 80.0 dB (tt), 82.5 dB (ss_cold), 78.65 dB (ss_hot) and 79.4 dB
+The model's SNDR by corner is 79.29 dB (tt), 81.91 dB (ss_cold), 80.07 dB (ss_hot) and 79.28 dB
 (ff_cold). Over 16 fixed draws of DAC unit and adder capacitor mismatch at the kit's sigma the
-SNDR spreads by 0.39 to 0.47 dB (one sigma), and its lowest draw at ss_hot is 77.8 dB, so the
-margin at 105 C is thin. The model's agreement with the transistor modulator on the mean code is
-not shown yet (`signoff/pending`).
+SNDR spreads by 0.27 to 0.46 dB (one sigma), and its lowest draw is 78.57 dB at ff_cold, so every
+draw clears 78 dB. The model's mean code agrees with the whole transistor modulator at +0.3 V
+within 0.013 to 0.032 %FS at the four corners, the model always slightly higher.
 
 ## Untrimmed offset
 
 Integrator 1's input offset over 30 fixed-seed mismatch samples at tt is reported untrimmed, mean
-and 3 sigma, by the row `int1_offset`: -0.17 %FS at its worst, against the +-0.5 %FS that the DC
+and 3 sigma, by the row `int1_offset`: -0.166 %FS at its worst, against the +-0.5 %FS that the DC
 tracking allows. Chopping OTA1 at fs/2 removes the OTA's own offset, and what is left comes from
-charge injection and the switches. Without mismatch, integrator 1's error at zero input is -0.72 mV
-(-0.12 %FS) at tt in the model bench's `int1_transfer` run, and the DC tracking figures above carry
+charge injection and the switches. Without mismatch, integrator 1's error at zero input is -0.73 mV
+(-0.12 %FS) at tt in the model bench's `int1_transfer` fit, and the DC tracking figures above carry
 it.
 
 ## Noise budget
 
 The model gives each term's in-band power with that term alone on, less the ideal loop's. Small
 terms sit at the resolution of about 3e-11 V2 that the ideal loop's own third harmonic sets, and can
-read negative.
+read negative; a negative figure below is printed as under that resolution. The figures come from
+the `model` bench of the CI run of 3db1b68, and the worst corner of the sndr row is ff_cold.
 
-| Term | Plan (V2) | Model, tt (V2) | Model, ss_hot (V2) |
-|---|---|---|---|
-| Quantization (ideal loop, harmonic included) | 0.6e-10 | 1.44e-10 | 1.46e-10 |
-| kT/C of integrator 1 | 1.3e-10 (1.6e-10 hot) | 1.44e-10 | 1.51e-10 |
-| OTA1 noise, chopped flicker and sampled white | 1.2e-10 | 0.55e-10 | 0.64e-10 |
-| Integrator 1 distortion | 0.6e-10 | 0.51e-10 | 0.06e-10 |
-| Comparator thresholds and hysteresis | part of 0.4e-10 | 0.80e-10 | 2.66e-10 |
-| Finite gain of both integrators | part of 0.4e-10 | 0.10e-10 | 0.01e-10 |
-| DAC mismatch after DWA | part of 0.4e-10 | 0.08e-10 | 0.07e-10 |
-| Supply ripple, 20 mV at 10 kHz | | 0.12e-10 | 0.28e-10 |
-| Settling, jitter, reference drop, input error | part of 0.4e-10 | under 0.2e-10 each | under 0.2e-10 each |
+| Term | Plan (V2) | Model, tt (V2) | Model, ss_hot (V2) | Model, ff_cold (V2) |
+|---|---|---|---|---|
+| Quantization (ideal loop, harmonic included) | 0.6e-10 | 1.44e-10 | 1.46e-10 | 1.44e-10 |
+| kT/C of integrator 1 | 1.3e-10 (1.6e-10 hot) | 1.44e-10 | 1.51e-10 | 1.07e-10 |
+| OTA1 noise, chopped flicker and sampled white | 1.2e-10 | 0.61e-10 | 0.76e-10 | 0.68e-10 |
+| Integrator 1 distortion | 0.6e-10 | 0.43e-10 | 0.11e-10 | 1.11e-10 |
+| Comparator thresholds and hysteresis | part of 0.4e-10 | 0.83e-10 | 0.54e-10 | 0.92e-10 |
+| Finite gain of both integrators | part of 0.4e-10 | 0.10e-10 | 0.01e-10 | 0.09e-10 |
+| DAC mismatch after DWA | part of 0.4e-10 | 0.08e-10 | 0.07e-10 | 0.07e-10 |
+| Clock jitter, external 10 ps | part of 0.4e-10 | under resolution | under resolution | under resolution |
+| Clock jitter, clock path | | under resolution (0.08 ps) | under resolution (0.41 ps) | under resolution (0.05 ps) |
+| Supply ripple, 20 mV at 10 kHz (stretch row only) | | 0.15e-10 | under resolution | 0.15e-10 |
+| Settling, reference drop, input error | part of 0.4e-10 | under 0.2e-10 each | under 0.2e-10 each | under 0.2e-10 each |
 
 The ideal loop is not free of distortion: at -6 dBFS its quantization error carries a third
-harmonic near -86 dBc, so it reaches 84 dB, not the 89 dB of the plan. At ss_hot the lower
-comparator sits 37.5 mV below its nominal threshold at y and shows at least 4.9 mV of hysteresis
-(the widest inverted bracket of its search), and that term takes most of the margin there.
+harmonic near -86 dBc, so it reaches 84 dB, not the 89 dB of the plan. The comparator term holds
+the thresholds as `comp_quant` finds them inside the quantizer, the outer two 11 to 15 mV from
+nominal at y, and a hysteresis of at most 0.2 mV at y, the resolution of the search. The clock
+path's jitter is a .noise estimate of the four stages from the phase 1 pin to p1, each stage's
+noise referred to its input and divided by that input's slew (0.05 ps at ff_cold to 0.51 ps at
+ss_cold), added in quadrature to the 10 ps assumed for the external clock. The supply ripple term
+enters the stretch row alone; the sndr row is judged on a clean supply.
 
 ## Plots
 
@@ -150,8 +156,8 @@ corner of lowest SNDR.
 SNDR in 20 kHz against input amplitude from the model, with the -6 dBFS test level and the
 overload-free level marked. The curve is not smooth above -15 dBFS: the 2-bit quantizer's own
 error carries harmonics whose level depends on the amplitude, and near -10 dBFS the SNDR dips to
-about 70 dB at tt. The peak is 87.4 dB at tt and 86.1 dB at ss_hot, close to the overload-free
-level.
+about 70 dB at tt. The peak is 87.9 dB at tt and 86.6 dB at ff_cold, the corner of lowest SNDR,
+close to the overload-free level.
 
 ![DC tracking](dc_tracking.png)
 
@@ -166,7 +172,7 @@ OTA1's differential loop gain in the integrating phase, extracted OTA1 in its in
 
 OTA1 as drawn from the kit's PCells, 6967 um2.
 
-The plots were made by `make plots` (`doc/plots.py`) from the folder of the CI run of 6d2c4c6.
+The plots were made by `doc/plots.py` (`make plots`) from the folder of the CI run of 3db1b68.
 
 ## Transistor sine
 

@@ -238,3 +238,38 @@ of a gate.
 Projected on the CI of 6d2c4c6 with the ratios above (`mod_dc` 0.79 for every whole-modulator
 bench, `bias_startup` 0.42, `int1_offset` 0.54, `model` 0.65, `ota1_psrr` 0.41, the rest unchanged),
 the same benches take about 28,500 CPU s against 37,600, 24% less.
+
+## In CI with the merged extraction, model_match and the model fault
+
+The clean-clone CI of commit 3db1b68 (2026-12-25, 8 cores, nothing else running) passed in 81
+minutes (4903 s): 4211 s of spec check, 630 s of faults check with three faults, the rest tests and
+OTA1's own sign-off. From its run folders (start and end of each run), against the CI of 6d2c4c6:
+
+| Bench | Runs | CPU s, 6d2c4c6 | CPU s, 3db1b68 | Change |
+|---|---|---|---|---|
+| `mod_dc` | 20 | 19,560 | 15,029 | -23% |
+| `bias_startup` | 6 | 4,199 | 1,867 | -56% |
+| `mod_powerup` | 2 | 2,779 | 2,227 | -20% |
+| `model` | 4 | 1,860 | 1,394 | -25%, with `clock_jitter` added |
+| `mod_peak` | 2 | 1,728 | 1,373 | -21% |
+| `int1_offset` | 30 | 1,226 | 667 | -46% |
+| `mod_ramp` | 1 | 676 | 575 | -15% |
+| the other benches, deck unchanged | 68 | 2,588 | 1,545 | -40% |
+| Benches above | | 34,616 | 24,677 | -29% |
+| `comp_quant`, new search | 64 | 2,938 | 4,755 | +62% |
+| `model_match`, new | 4 | | 3,874 | |
+| All | | 37,600 | 33,306 | -11% |
+
+On the benches whose decks are the same, CI's CPU fell by 29%. `comp_quant` now searches each
+threshold after a low and after a high decision (`comparator-hysteresis-tap-start.md`), 27 to 29
+clocks against 20, and took 74 s a run where the earlier search took 46 s. The room went to
+`model_match` and to the third fault, which left the faults check at 630 s against 590 s. A
+`mod_dc` run of 78 clocks took 701 to 816 s, 9.0 to 10.5 s a clock.
+
+CI still runs over the 60 minutes it should stay under, and the `ci-time` row in `signoff/pending`
+holds the item with 81 minutes as its best figure. The whole-modulator runs (25 `mod_dc`,
+`mod_peak`, `mod_ramp` and `mod_powerup` runs and 4 `model_match` runs) take about 23,100 of the
+33,300 CPU s, 48 minutes on 8 cores alone. The 60 mismatch runs of `comp_quant` could return to a
+single search each, since only the runs without mismatch feed the hysteresis row, and the
+clock generator (74 MOS) and the three DAC drivers (30 each) carry devices beyond their job.
+Neither was tried.
