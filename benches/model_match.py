@@ -29,8 +29,8 @@ def comparison_parameters(settings, blocks):
     """The model at this corner with the terms that the transistor run has: no noise, no supply
     ripple and no mismatch draw, the DAC units and adder capacitors as drawn."""
     parameters = model_bench.static_parameters(settings, blocks)
-    for name in ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "jitter_s", "ripple_amplitude_v",
-                 "comparator_offset_sigma_v"):
+    for name in ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "jitter_s", "clock_path_jitter_s",
+                 "ripple_amplitude_v", "comparator_offset_sigma_v"):
         if getattr(parameters, name) != 0:
             raise ModelError(f"{name} must be off for the comparison, not {getattr(parameters, name)}")
     if any(parameters.dac_unit_errors) or any(parameters.adder_gain_errors) or not parameters.dwa:
