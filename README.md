@@ -270,7 +270,8 @@ stage's own devices (and the 100 ohm clock source for the first), refers their i
 noise to the stage's input by its small-signal gain at that point, divides it by the input's slew
 on the sampling edge from a transient at the same corner, and adds the stages in quadrature. The
 output noise over the output's own slew would overstate the jitter by the ratio of the stage's small-signal gain
-to the edge's large-signal gain (about 17 against 0.3 for the last stage at tt), because the
+to the edge's large-signal gain (about 17 against 0.3 for the last stage at tt, `signoff sim` of
+`clock_jitter` on the schematic on 2026-12-25), because the
 full gain never appears during an edge. The model adds the result to the external clock's jitter
 in quadrature and prints both (`jitter_external_ps`, `jitter_clock_path_ps`) and their terms apart.
 
