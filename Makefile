@@ -16,7 +16,7 @@ SINE_CYCLES ?= 11
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim layout merged picture tables venv plot-venv pytest sim sine plots crossings signoff test pending clean
+.PHONY: all cosim layout merged picture tables venv plot-venv pytest sim sine sine-match plots crossings signoff test pending clean
 
 all: cosim
 
@@ -76,6 +76,11 @@ sim: cosim venv merged
 # The 20 kHz band holds SINE_RECORD / 256 bins, so the record needs 2048 clocks at the least.
 sine: cosim venv merged
 	benches/sine_run.sh $(SINE_RECORD) $(SINE_CYCLES) doc/transistor_sine.txt build/sine
+
+# the whole modulator and the model at tt on the same -6 dBFS sine, decimated and compared, outside
+# CI: 664 clocks take about 2.5 hours of one core
+sine-match: cosim venv merged
+	benches/sine_match.sh doc/sine_match.txt build/sine_match
 
 # datasheet plots from the last sign-off run
 plots: plot-venv
