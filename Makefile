@@ -5,9 +5,11 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/vindsm.toml
 BLOCK_CONFIG := signoff/ota1.toml
+ARRAY_CONFIG := signoff/int1_array.toml
 LAYOUT := build/layout/ota1.gds
+ARRAY_LAYOUT := build/layout/int1_array.gds
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-MERGED := build/merged/ota1.spice
+MERGED := build/merged/ota1.spice build/merged/int1_array.spice
 COSIM := build/cosim/dwa_cosim.so
 VIN ?= 0.18
 SINE_RECORD ?= 4096
@@ -28,23 +30,32 @@ $(COSIM): rtl/dwa_cosim.v rtl/dwa.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/dwa_cosim.v ../../rtl/dwa.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	test -f $(COSIM)
 
-# OTA1 layout from the kit's PCells
-layout: $(LAYOUT)
+# OTA1 and integrator 1's capacitor array from the kit's PCells
+layout: $(LAYOUT) $(ARRAY_LAYOUT)
 
 $(LAYOUT): layout/ota1.py design/ota1.sp
 	$(LAYOUT_PYTHON) layout/ota1.py $@
 
-# OTA1 as Magic extracts it, then with its parallel fingers merged for simulation. The empty
-# merged entry has the sign-off write Magic's netlist and not the merged one it points to.
+$(ARRAY_LAYOUT): layout/int1_array.py layout/ota1.py design/int1_array.sp
+	$(LAYOUT_PYTHON) layout/int1_array.py $@
+
+# Each drawn block as Magic extracts it, then with its parallel fingers merged for simulation. The
+# empty merged entry has the sign-off write Magic's netlist and not the merged one it points to.
 merged: $(MERGED)
 
-$(MERGED): layout/merge_extracted.py $(LAYOUT) design/ota1.sp $(BLOCK_CONFIG)
-	signoff extract -D merged= --out build/magic/log --to build/magic $(BLOCK_CONFIG) ota1
-	$(PYTHON) layout/merge_extracted.py build/magic/ota1.spice $@
+CONFIG_ota1 := $(BLOCK_CONFIG)
+CONFIG_int1_array := $(ARRAY_CONFIG)
+build/merged/ota1.spice: $(BLOCK_CONFIG)
+build/merged/int1_array.spice: $(ARRAY_CONFIG)
+
+build/merged/%.spice: layout/merge_extracted.py build/layout/%.gds design/%.sp
+	signoff extract -D merged= --out build/magic/log/$* --to build/magic $(CONFIG_$*) $*
+	$(PYTHON) layout/merge_extracted.py build/magic/$*.spice $@
 
 # picture of the layout for the documents
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/ota1_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py $(ARRAY_LAYOUT) doc/int1_array_layout.png 900 560
 
 # sizing tables from gm/ID and on-resistance sweeps
 tables: venv
@@ -85,10 +96,11 @@ plots: plot-venv
 crossings: cosim venv merged
 	$(PYTHON) benches/crossings.py
 
-# the drawn OTA1 first, then the modulator; both run, and either failing fails the target
-signoff: cosim venv merged
+# the drawn blocks first, then the modulator; all run, and any failing fails the target
+signoff: cosim venv layout merged
 	status=0; \
 	signoff run $(BLOCK_CONFIG) || status=1; \
+	signoff run $(ARRAY_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 

@@ -3,8 +3,11 @@ Integrator 1 transfer at a DC input
 * 4 warm-up clocks, then 8 measured clocks
 .param period=195.3125n
 .param vin=0
-* DAC element k drives refp in the first (a) or second (b) pair of clocks of every four
-.param e0a=1 e0b=0 e1a=1 e1b=0 e2a=0 e2b=1
+* DAC element k drives refp in the first (a) or second (b) pair of clocks of every four. The pattern
+* follows vin at the five levels -0.4, -0.2, 0, 0.2 and 0.4 V, where it averages exactly to the input
+* with the higher code first (the model bench gives the same patterns explicitly).
+.param e0a=1 e0b={vin > 0.1 ? 1 : 0} e1a={vin > -0.3 ? 1 : 0} e1b=0
+.param e2a={vin > 0.1 ? 1 : 0} e2b={abs(vin) < 0.1 || vin > 0.3 ? 1 : 0}
 
 * supplies, references, bias and the ladder mid tap
 Vsupply vdd 0 {vdd}
@@ -12,6 +15,7 @@ Vrefp refpsrc 0 {vrefp}
 Vrefn refnsrc 0 {vrefn}
 Rrefp refpsrc refp 20
 Rrefn refnsrc refn 20
+Vfull full 0 {vrefp - vrefn}
 Xbias ibias1 ibias2 vdd 0 bias
 Vmid mid 0 {(vrefp + vrefn) / 2}
 Rmid mid vcm 15k
@@ -138,7 +142,7 @@ Rdc2n fb2n xint2.sump 10G
 .nodeset v(xchop.slave)=0 v(xchop.slaveb)={vdd} v(xchop.state)=0 v(xchop.master)={vdd} v(xchop.masterb)=0
 
 .control
-save v(x1p) v(x1n)
+save v(x1p) v(x1n) v(full)
 
 echo "int1_transfer: 4 warm-up clocks, then 8 clocks at a DC input"
 tran 0.1n 2.45u 0 2n
@@ -151,7 +155,10 @@ let drift = xlast - xfirst
 
 * x1 moves by a1 = Cs / Ci = 0.5 times the input minus the DAC level each clock
 let error = drift / (0.5 * 8)
+meas tran fullscale find v(full) at=2433.75n
+let error_pct = 100 * error / fullscale
 echo "drift_v = $&drift"
 echo "error_v = $&error"
+echo "error_pct = $&error_pct"
 .endc
 .end

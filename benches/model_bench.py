@@ -52,12 +52,12 @@ TRANSFER_LEVELS = {
 
 def integrator_capacitors():
     """Sizes of a sampling unit and an integrating capacitor of integrator 1, and the number of
-    units on one side, read from its schematic."""
-    text = (ROOT / "design" / "integrator1.sp").read_text()
+    units on one side, read from the schematic of its capacitor array."""
+    text = (ROOT / "design" / "int1_array.sp").read_text()
     units = re.findall(r"^XCSP\d+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, flags=re.M)
     integrating = re.findall(r"^XCIP\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, flags=re.M)
     if not units or len(integrating) != 1 or len(set(units)) != 1:
-        raise BlockError("design/integrator1.sp: no single size of XCSP units and XCIP found")
+        raise BlockError("design/int1_array.sp: no single size of XCSP units and XCIP found")
     (unit_w, unit_l), = set(units)
     (integrating_w, integrating_l), = integrating
     sizes = dict(unit_w=unit_w, unit_l=unit_l, integrating_w=integrating_w, integrating_l=integrating_l)

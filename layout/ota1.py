@@ -67,10 +67,10 @@ class Device:
         return None
 
 
-def read_netlist(path):
-    """Ports and devices of the subcircuit ota1, with sizes in um. Wire loads are skipped."""
+def read_netlist(path, name="ota1"):
+    """Ports and devices of a subcircuit, with sizes in um. Wire loads are skipped."""
     text = re.sub(r"\n\+", " ", path.read_text())
-    match = re.search(r"(?ms)^\.subckt ota1 ([^\n]*)\n(.*?)^\.ends", text)
+    match = re.search(rf"(?ms)^\.subckt {name} ([^\n]*)\n(.*?)^\.ends", text)
     devices = {}
     for line in match[2].splitlines():
         words = line.split()
@@ -115,7 +115,7 @@ class Bridge:
 
 class Block:
     def __init__(self, name, netlist):
-        self.ports, self.devices = read_netlist(netlist)
+        self.ports, self.devices = read_netlist(netlist, name)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)

@@ -1,4 +1,4 @@
-# OTA1 layout picture
+# Layout picture
 
 import sys
 from pathlib import Path
@@ -22,6 +22,7 @@ LAYERS = {
 
 def main():
     gds, png = Path(sys.argv[1]), Path(sys.argv[2])
+    width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (700, 860)
     view = lay.LayoutView()
     view.load_layout(str(gds))
     view.max_hier()
@@ -42,7 +43,7 @@ def main():
     # fit the block and write the picture
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 700, 860)
+    view.save_image(str(png), width, height)
     print(f"picture: generated {png} from {gds}")
 
 
