@@ -40,7 +40,8 @@ quantization noise.
 | `ota1` | `design/ota1.sp`, `layout/ota1.py` | Folded cascode with gain-boosted NMOS cascodes, PMOS input, switched-capacitor CMFB, choppers at the input, fold, top and booster nodes, 0.75 pF output loads; drawn |
 | `ota2` | `design/ota2.sp` | The same folded cascode at half the current, not chopped |
 | `chopgen` | `design/chopgen.sp` | Divide-by-two of p2d and non-overlapping chopper phases |
-| `integrator1`, `integrator2` | `design/integrator*.sp` | OTA, 2 pF integrating capacitors, 1 pF sampling capacitors (Cs1 is the DAC), switches |
+| `int1_array` | `design/int1_array.sp`, `layout/int1_array.py` | Integrator 1's six 333 fF sampling and DAC units, 2 pF integrating capacitors, top-plate, input and DAC switches; drawn |
+| `integrator1`, `integrator2` | `design/integrator*.sp` | OTA, 2 pF integrating capacitors, 1 pF sampling capacitors (Cs1 is the DAC), switches; integrator 1 holds OTA1 and `int1_array` |
 | `comparator` | `design/comparator.sp` | PMOS preamplifier carrying the input and threshold pairs, NMOS StrongARM latch, SR latch, decision-valid (a change from the plan's single-stage PMOS StrongARM, review finding C-1) |
 | `ladder` | `design/ladder.sp` | rsil string from refp to refn with decoupled taps |
 | `quantizer` | `design/quantizer.sp` | Passive adder, ladder, three comparators |
@@ -184,11 +185,11 @@ You need the tools listed below on the machine. Then, in a fresh clone:
 
 ```
 make sim     # whole modulator at tt, DC input 0.18 V: mean code, both swings and power
-make layout  # OTA1's GDS from the kit's PCells, in build/layout/ota1.gds
-make test    # what CI runs: unit tests, then the sign-off of OTA1 and of the modulator
+make layout  # GDS of OTA1 and of integrator 1's array from the kit's PCells, in build/layout/
+make test    # what CI runs: unit tests, then the sign-off of the drawn blocks and of the modulator
 ```
 
-`make picture` redraws `doc/ota1_layout.png` from the GDS, and `make plots` redraws the datasheet's
+`make picture` redraws `doc/ota1_layout.png` and `doc/int1_array_layout.png` from the GDS, and `make plots` redraws the datasheet's
 plots from the last sign-off run (it installs matplotlib from `requirements-plots.txt`, which CI
 does not need). `make sine` runs the transistor modulator on a -6 dBFS sine for 4112 clocks, 14 to
 18 hours of one core, and records its SNDR in `doc/transistor_sine.txt`.
@@ -252,7 +253,7 @@ commit 933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
 
 | Term | Block run |
 |---|---|
-| kT/C and a1 | `model_passives`: the sampling unit and integrating capacitor, sizes read from `design/integrator1.sp`, at the corner's temperature |
+| kT/C and a1 | `model_passives`: the sampling unit and integrating capacitor, sizes read from `design/int1_array.sp`, at the corner's temperature |
 | Reference drop | `model_passives`: ladder current through the two 20 ohm reference sources |
 | OTA1 noise | `ota1_noise` and its post script, chopped flicker plus sampled white, an estimate from .noise |
 | Finite gain | `ota1_gain` and `ota2_gain`, lowest gain over +-0.4 V |
@@ -338,11 +339,15 @@ a failing one. `bias_without_startup.patch` removes the bias start-up pull-down,
 then finds no start-up at ss_cold (schematic: in the faults check of the CI run of commit 299b7dd the
 patched core settled at 0.22 nA after a 1 us supply ramp and 0.33 nA after a 100 us ramp).
 `resistor_link_swapped.patch` links the rppd segments of OTA1's resistors at the wrong heads, and
-LVS of `signoff/ota1.toml` must fail. `dwa_pointer_modulo4.patch` lets the DWA pointer wrap modulo
+LVS of `signoff/ota1.toml` must fail. `dac_plates_crossed.patch` wires the bottom plates of DAC
+element 0's p and n units to each other's switches in `layout/int1_array.py`, and LVS of
+`signoff/int1_array.toml` must fail. `dwa_pointer_modulo4.patch` lets the DWA pointer wrap modulo
 4, and `dwa_bench` must count failures (4201 in a run outside CI).
 `int1_small_sampling_units.patch` draws integrator 1's sampling units 10 um square in place of
-14.85 um, and the model's `sndr` must fail (model: 62.9 to 64.0 dB over the four corners in the
-faults check of the CI of 3db1b68, against 79.3 to 81.9 dB without the patch).
+14.85 um in `design/int1_array.sp`, the fault's build draws and extracts the array again, and the
+model's `sndr` must fail (model: 62.9 to 64.0 dB over the four corners in the faults check of the CI
+of 3db1b68, when the units were still in `design/integrator1.sp`, against 79.3 to 81.9 dB without
+the patch).
 
 The DWA logic has three command benches without corners. `dwa_bench` (`benches/dwa_bench.sv` in
 Icarus) checks `rtl/dwa.sv` against a reference model of its own over every count sequence through
@@ -356,8 +361,10 @@ routed result with OpenSTA at the slow and fast corners with a 5% derate
 (`doc/notes/dwa-logic.md`).
 
 `signoff/ota1.toml` signs off the drawn OTA1 as a block of kind analog: DRC, LVS, extraction and the
-locked DC-gain row of `signoff/ota1.limits.toml` on the extracted netlist at every corner. `make
-test` runs it before the modulator's configuration, and fails if either fails.
+locked DC-gain row of `signoff/ota1.limits.toml` on the extracted netlist at every corner.
+`signoff/int1_array.toml` does the same for integrator 1's capacitor array, with its own row
+`int1_transfer_error` in `signoff/int1_array.limits.toml` (`doc/notes/int1-array-layout.md`). `make
+test` runs both before the modulator's configuration, and fails if any fails.
 
 Junction areas and perimeters of every MOS are left at zero in the netlists, so the kit's
 sg13_lv subcircuits compute as, ad, ps and pd from w and ng. For w = 10 um, ng = 4 (the comparator's

@@ -37,3 +37,10 @@ offset. At tt the five errors are -0.773, -0.679, -0.723, -0.649 and -0.673 mV f
 +0.4 V, and the fit gives c2 = -5e-7 /V and c3 = 4.0e-4 /V2, that is HD2 below -140 dBc and HD3
 near -101 dBc at -6 dBFS. The term is an estimate from DC levels, which cannot show how the error
 depends on the input's history.
+
+## With the array drawn
+
+The deck now chooses the same patterns from vin when it is run alone, so `signoff/int1_array.toml`
+runs it at the five levels as its row `int1_transfer_error`. With the capacitor array extracted the
+estimated plate loads are gone from the schematic, and at tt the errors are -0.056 to +0.260 mV
+(`int1-array-layout.md`). The model bench fits these in place of the figures above.
