@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ota1 import GAP, LEVEL_PITCH, ROOT, STRAP, Block, Island, Row, channel, snap  # noqa: E402
+from ota1 import GAP, LEVEL_PITCH, ROOT, Block, Island, Row, channel  # noqa: E402
 
 # Array rules, in um
 UNIT_GAP = 2.7          # MIM edge to MIM edge
@@ -29,9 +29,9 @@ def sides():
     """Device and net names of the two halves; the p half is drawn left of the array."""
     return [
         dict(sign=-1, side="p", top="topp", bottom="botp{}", input="inp", sum="sumn", integrating="XCIP",
-             reset="XMRP", transfer="XMTP", gate="XTP{}", high="XDP{}H", low="XDP{}L"),
+             reset="XMRP", transfer="XMTP", gate="XTP{}", pmos="XDP{}H", nmos="XDP{}L"),
         dict(sign=1, side="n", top="topn", bottom="botn{}", input="inn", sum="sump", integrating="XCIN",
-             reset="XMRN", transfer="XMTN", gate="XTN{}", high="XDN{}L", low="XDN{}H"),
+             reset="XMRN", transfer="XMTN", gate="XTN{}", pmos="XDN{}L", nmos="XDN{}H"),
     ]
 
 
@@ -131,20 +131,17 @@ def integrating(block, names, x_edge):
     bottom = -device.l / 2
     block.pcell("cmim", {"w": f"{device.w:g}u", "l": f"{device.l:g}u"}, left, bottom)
     top_net, bottom_net = device.nets
-    inner = x_edge
 
     # bottom plate: a stack on its Metal5 edge
     y = bottom + device.l / 2 - 6.0
-    x = inner - sign * 0.3
-    block.via(x, y, "Metal2", "Metal5")
-    block.box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    block.box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    x = x_edge - sign * 0.3
+    stack(block, x, y, "Metal5")
     block.strap(bottom_net, y, x, x, name, fixed=True)
 
     # top plate: a TopMetal1 tab out to a stack
     y = bottom + device.l / 2 + 6.0
-    x = inner - sign * 2.18
-    block.box("TopMetal1", inner + sign * 1.5, y - 0.82, x - sign * 0.82, y + 0.82)
+    x = x_edge - sign * 2.18
+    block.box("TopMetal1", x_edge + sign * 1.5, y - 0.82, x - sign * 0.82, y + 0.82)
     stack(block, x, y, "TopMetal1")
     block.strap(top_net, y, x, x, name, fixed=True)
     return x
@@ -154,8 +151,8 @@ def switch_rows(block, names):
     """Switch rows of one half: top-plate reset and transfer, DAC units and input gates."""
     side, top, inp = names["side"], names["top"], names["input"]
     bottom = [names["bottom"].format(k) for k in range(3)]
-    high = [names["high"].format(k) for k in range(3)]
-    low = [names["low"].format(k) for k in range(3)]
+    pmos = [names["pmos"].format(k) for k in range(3)]
+    nmos = [names["nmos"].format(k) for k in range(3)]
     gates = [names["gate"].format(k) for k in range(3)]
     reset, transfer = names["reset"], names["transfer"]
     rows = {}
@@ -165,7 +162,6 @@ def switch_rows(block, names):
                         sides={"p2": "top"}, slots=["refn", top, names["sum"], "vss"])
 
     # DAC switches, the pmos to refp and the nmos to refn
-    pmos, nmos = high, low
     rows["dac_pmos"] = Row(block, f"dac_pmos_{side}", [Island([d for d in pmos for _ in range(2)], "refp")], "vdd",
                            body_slot=False, slots=bottom + ["refp"])
     rows["dac_nmos"] = Row(block, f"dac_nmos_{side}", [Island(nmos[:2], bottom[0]), Island(nmos[2:], "refn")], "vss",
@@ -243,11 +239,11 @@ def main():
     halves = sides()
     rows = {half["side"]: switch_rows(block, half) for half in halves}
     column = max(r.width for r in rows["p"].values())
-    lowest, ends = [], {}
+    ends = {}
     for half in halves:
         sign, side = half["sign"], half["side"]
         x_centre = sign * (width / 2 + COLUMN_GAP + column / 2 + 2.0)
-        lowest.append(place_rows(block, half, rows[side], x_centre))
+        place_rows(block, half, rows[side], x_centre)
         x_edge = sign * (width / 2 + COLUMN_GAP + column + 9.0)
         x_sum = integrating(block, half, x_edge)
         ends[side] = wiring(block, half, rows[side], x_centre, x_sum)

@@ -43,4 +43,5 @@ depends on the input's history.
 The deck now chooses the same patterns from vin when it is run alone, so `signoff/int1_array.toml`
 runs it at the five levels as its row `int1_transfer_error`. With the capacitor array extracted the
 estimated plate loads are gone from the schematic, and at tt the errors are -0.056 to +0.260 mV
-(`int1-array-layout.md`). The model bench fits these in place of the figures above.
+(`int1-array-layout.md`, OTA1 as its schematic). The model bench runs the same deck with both
+drawn blocks extracted.
