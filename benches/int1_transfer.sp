@@ -1,11 +1,13 @@
 Integrator 1 transfer at a DC input
 
-* 4 warm-up clocks, then 8 measured clocks
+* 4 warm-up clocks, then 12 measured clocks
 .param period=195.3125n
 .param vin=0
 * DAC element k drives refp in the first (a) or second (b) pair of clocks of every four. The pattern
 * follows vin at the five levels -0.4, -0.2, 0, 0.2 and 0.4 V, where it averages exactly to the input
-* with the higher code first (the model bench gives the same patterns explicitly).
+* with the higher code first (the model bench gives the same patterns explicitly). The elements
+* take turns at the three roles over 12 clocks, so a mismatch between drawn units does not read as
+* an error of the integrator.
 .param e0a=1 e0b={vin > 0.1 ? 1 : 0} e1a={vin > -0.3 ? 1 : 0} e1b=0
 .param e2a={vin > 0.1 ? 1 : 0} e2b={abs(vin) < 0.1 || vin > 0.3 ? 1 : 0}
 
@@ -57,9 +59,15 @@ XCW8 p2db 0 cparasitic c=50f
 * own error. The drive comes 3 ns into phase 2, the decision path of the typical corner.
 Vwindow window 0 PULSE(0 {vdd} 198.3n 0.5n 0.5n 90.6n {period})
 Vpair pair 0 PULSE(0 1 100n 0.1n 0.1n {2 * period - 0.2n} {4 * period})
-Bhi0 hi0src 0 V = v(window) * ({e0a} * v(pair) + {e0b} * (1 - v(pair)))
-Bhi1 hi1src 0 V = v(window) * ({e1a} * v(pair) + {e1b} * (1 - v(pair)))
-Bhi2 hi2src 0 V = v(window) * ({e2a} * v(pair) + {e2b} * (1 - v(pair)))
+Vturn0 turn0 0 PULSE(0 1 100n 0.1n 0.1n {4 * period - 0.2n} {12 * period})
+Vturn1 turn1 0 PULSE(0 1 {100n + 4 * period} 0.1n 0.1n {4 * period - 0.2n} {12 * period})
+Vturn2 turn2 0 PULSE(0 1 {100n + 8 * period} 0.1n 0.1n {4 * period - 0.2n} {12 * period})
+Brole0 role0 0 V = {e0a} * v(pair) + {e0b} * (1 - v(pair))
+Brole1 role1 0 V = {e1a} * v(pair) + {e1b} * (1 - v(pair))
+Brole2 role2 0 V = {e2a} * v(pair) + {e2b} * (1 - v(pair))
+Bhi0 hi0src 0 V = v(window) * (v(turn0) * v(role0) + v(turn1) * v(role1) + v(turn2) * v(role2))
+Bhi1 hi1src 0 V = v(window) * (v(turn0) * v(role1) + v(turn1) * v(role2) + v(turn2) * v(role0))
+Bhi2 hi2src 0 V = v(window) * (v(turn0) * v(role2) + v(turn1) * v(role0) + v(turn2) * v(role1))
 Bhib0 hib0src 0 V = {vdd} - v(hi0src)
 Bhib1 hib1src 0 V = {vdd} - v(hi1src)
 Bhib2 hib2src 0 V = {vdd} - v(hi2src)
@@ -144,18 +152,18 @@ Rdc2n fb2n xint2.sump 10G
 .control
 save v(x1p) v(x1n) v(full)
 
-echo "int1_transfer: 4 warm-up clocks, then 8 clocks at a DC input"
-tran 0.1n 2.45u 0 2n
+echo "int1_transfer: 4 warm-up clocks, then 12 clocks at a DC input"
+tran 0.1n 3.23u 0 2n
 
-* x1 at the end of phase 2 of clocks 4 and 12, in the same chopper state and DAC code
+* x1 at the end of phase 2 of clocks 4 and 16, in the same chopper state and DAC code
 let x1 = v(x1p) - v(x1n)
 meas tran xfirst find x1 at=871.25n
-meas tran xlast find x1 at=2433.75n
+meas tran xlast find x1 at=3215n
 let drift = xlast - xfirst
 
 * x1 moves by a1 = Cs / Ci = 0.5 times the input minus the DAC level each clock
-let error = drift / (0.5 * 8)
-meas tran fullscale find v(full) at=2433.75n
+let error = drift / (0.5 * 12)
+meas tran fullscale find v(full) at=3215n
 let error_pct = 100 * error / fullscale
 echo "drift_v = $&drift"
 echo "error_v = $&error"

@@ -35,9 +35,10 @@ COMPARATOR_SIGMA_V = 4.59e-3
 ADDER_DIVISION = 4.9
 
 # DAC patterns of int1_transfer whose average equals each input: element k high in the first (a)
-# and second (b) pair of every four clocks. The code toggles at every level and is the higher one
-# in the first pair, so x1 makes the same excursion below zero at every level, and integrator 1's
-# finite gain does not turn the direction of that excursion into an error that follows the input.
+# and second (b) pair of every four clocks, with the deck rotating the roles among the elements. The
+# code toggles at every level and is the higher one in the first pair, so x1 makes the same
+# excursion below zero at every level, and integrator 1's finite gain does not turn the direction of
+# that excursion into an error that follows the input.
 # The toggle is one step (0.4 V of DAC) at -0.4, 0 and +0.4 V and two steps at -0.2 and +0.2 V;
 # the error depends on the step size (0.12 mV at tt between a held and a toggled code at +0.2 V),
 # so each family of levels gets its own offset in the fit (doc/notes/integrator1-transfer.md).

@@ -235,10 +235,10 @@ give, not the output of a bench run.
 
 ### Parameters from block runs
 
-The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1)
-runs these decks at its corner through the corner's models and netlists, builds the parameters,
-writes them to `parameters.json` in its run folder for the datasheet's plots, and prints the
-figures. Its four runs took 1,394 CPU s in the CI of 3db1b68, about 350 s a corner. Before OTA1's
+The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1 and
+integrator 1's array) runs these decks at its corner through the corner's models and netlists,
+builds the parameters, writes them to `parameters.json` in its run folder for the datasheet's
+plots, and prints the figures. Its four runs took 1,394 CPU s in the CI of 3db1b68, about 350 s a corner. Before OTA1's
 fingers were merged it took 505 CPU s at tt (`signoff sim signoff/vindsm.toml model --corner tt`,
 commit 933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
 
@@ -302,8 +302,8 @@ the `term_*_v2` figures resolve a small term, and is why they are averaged over 
 
 ### Agreement with the transistors
 
-The `model_match` bench (`benches/model_match.py`, a command bench on the extracted OTA1) compares
-the model with the whole modulator at one DC input, +0.3 V. At its corner it runs the block decks
+The `model_match` bench (`benches/model_match.py`, a command bench on both drawn blocks
+extracted) compares the model with the whole modulator at one DC input, +0.3 V. At its corner it runs the block decks
 of the static terms (`model_passives`, both gain runs, `ota1_settle`, `comp_quant` and the five
 `int1_transfer` levels) and builds the model's parameters with kT/C, OTA1 noise, jitter, supply
 ripple and the DAC mismatch draw off, since the transistor run has none of them. It then runs

@@ -49,7 +49,10 @@ against it.
 | 2 | 1.88 / 1.84 fF | 0.11 / 0.11 fF |
 
 The spread between elements is 0.64 fF, 0.19% of a unit, and a p unit and its partner differ by
-0.06 fF at most.
+0.06 fF at most. The spread follows the number of same-side top-plate tabs that each bottom-plate
+strap passes under on its way out of the channel (one for element 0, none for element 1, two for
+element 2), about 0.3 fF a crossing. The DWA shapes this mismatch, and `int1_transfer` rotates the
+elements so that it does not read as distortion (`integrator1-transfer.md`).
 
 ## Extracted capacitance
 
@@ -76,21 +79,22 @@ OTA1, which is what `signoff/vindsm.toml` and `signoff/int1_array.toml` simulate
 
 ## Sign-off
 
-`signoff run signoff/int1_array.toml -j 2` at commit bb6cfe7 ended SIGNOFF PASS.
+`signoff run signoff/int1_array.toml -j 1` on the tree of the commit that brought the rotating
+`int1_transfer` deck ended SIGNOFF PASS, with the GDS of commit bb6cfe7.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout decks (density and antenna rules not run) |
 | lvs | 36 devices and 26 ports match |
 | pex | 559.9 fF of wiring, no resistance |
-| spec, int1_transfer_error | 20 values from -0.030 to +0.052 %FS, worst +0.052 %FS at ss_hot and vin = -0.2 V, limit +-0.5 %FS; 245 s on 2 cores |
+| spec, int1_transfer_error | 20 values from -0.022 to +0.037 %FS, worst +0.037 %FS at ff_cold and vin = 0.4 V, limit +-0.5 %FS; 608 s on one core |
 | faults | `dac_plates_crossed.patch` caught by lvs |
 
-`int1_transfer_error` is integrator 1's error at its input over 8 clocks at the five DC levels of
+`int1_transfer_error` is integrator 1's error at its input over 12 clocks at the five DC levels of
 `benches/int1_transfer.sp`, with the array extracted and OTA1 as its schematic. It is held to the
 0.5 %FS of `dc_tracking`, because integrator 1's error adds to the input. At tt the extracted array
-gives -0.056, +0.260, +0.048, +0.081 and -0.116 mV from -0.4 to +0.4 V. The earlier schematic, with
-the estimated loads, gave -0.773 to -0.649 mV (`integrator1-transfer.md`).
+gives -0.007, +0.092, +0.048, +0.132 and +0.103 mV from -0.4 to +0.4 V. The earlier schematic, with
+the estimated loads and the 8-clock deck, gave -0.773 to -0.649 mV (`integrator1-transfer.md`).
 
 ## Figures of the modulator
 
@@ -114,5 +118,11 @@ on one core.
 
 The extracted array costs no more time than the schematic it replaces, because the merged netlist
 has the schematic's 28 MOS and device evaluation is most of the time. The new configuration adds
-its own run to CI: about 490 CPU s for the 20 transfer runs and a few seconds for DRC, LVS and the
-fault. The model bench and `model_match` now simulate both drawn blocks extracted, and were not run.
+its own run to CI, about 610 CPU s for the 20 transfer runs and 20 s for DRC, LVS and the fault.
+The rotating `int1_transfer` deck runs 16 clocks in place of 12, so the model bench's six runs of
+it take about a third longer at each corner.
+
+The model bench at tt (`signoff sim signoff/vindsm.toml model --corner tt -j 1`), with both drawn
+blocks extracted and the rotating deck, gave `sndr_db` 80.03 dB, HD2 -106.6 dBc, HD3 -83.2 dBc,
+`sndr_ripple_db` 79.74 dB and `overload_free_dbfs` -1.1 dBFS. The other corners and `model_match`
+were not run.

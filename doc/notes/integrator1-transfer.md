@@ -2,9 +2,10 @@
 
 The model takes integrator 1's offset, gain error and second- and third-order terms from
 `benches/int1_transfer.sp`, which runs integrator 1 with integrator 2, the adder loads and the
-chopper at one DC input for 4 warm-up and 8 measured clocks. The DAC pattern averages exactly to
-the input over four clocks, so x1 moves only by the integrator's own error. Its drift over the
-8 clocks, divided by a1 = 0.5 and 8, is the error that integrator 1 adds to its input. The model
+chopper at one DC input for 4 warm-up and 12 measured clocks. The DAC pattern averages exactly to
+the input over four clocks, and the three elements take turns at its three roles over twelve, so
+x1 moves only by the integrator's own error. Its drift over the 12 clocks, divided by a1 = 0.5 and
+12, is the error that integrator 1 adds to its input. The model
 bench fits five levels from -0.4 to +0.4 V.
 
 ## Failure: code patterns read as distortion
@@ -38,10 +39,24 @@ offset. At tt the five errors are -0.773, -0.679, -0.723, -0.649 and -0.673 mV f
 near -101 dBc at -6 dBFS. The term is an estimate from DC levels, which cannot show how the error
 depends on the input's history.
 
-## With the array drawn
+## Failure: drawn units read as distortion
 
-The deck now chooses the same patterns from vin when it is run alone, so `signoff/int1_array.toml`
-runs it at the five levels as its row `int1_transfer_error`. With the capacitor array extracted the
-estimated plate loads are gone from the schematic, and at tt the errors are -0.056 to +0.260 mV
-(`int1-array-layout.md`, OTA1 as its schematic). The model bench runs the same deck with both
-drawn blocks extracted.
+With integrator 1's capacitor array drawn and extracted, the units of the three elements differ by
+up to 0.64 fF (0.19%), from the straps that cross the top-plate tabs (`int1-array-layout.md`). Each
+element then had its own duty in each level's fixed pattern, so the unit mismatch moved the error by
+level. At tt the errors were -0.056, +0.260, +0.048, +0.081 and -0.116 mV from -0.4 to +0.4 V, and
+the model bench at tt read HD2 at -77.8 dBc, HD3 at -77.2 dBc, a distortion term of 1.25e-9 V2 and
+`sndr_db` at 73.9 dB (`signoff sim signoff/vindsm.toml model --corner tt`, outside CI, at commit
+3fd4a68).
+
+## Fix
+
+The deck now rotates the three roles of the pattern among the elements in three blocks of four
+clocks and measures over the twelve, so every element has the same duty at every level. A
+mismatch between the units is the DWA's to shape and the model's DAC mismatch term's to carry. The
+run is 16 clocks in place of 12. At tt with the array extracted the errors are -0.007, +0.092,
++0.048, +0.132 and +0.103 mV from -0.4 to +0.4 V (`signoff sim signoff/int1_array.toml
+int1_transfer --corner tt --at vin=...`, OTA1 as its schematic).
+
+The deck also chooses the patterns from vin when it is run alone, so `signoff/int1_array.toml`
+runs it at the five levels as its row `int1_transfer_error`.
