@@ -79,8 +79,8 @@ OTA1, which is what `signoff/vindsm.toml` and `signoff/int1_array.toml` simulate
 
 ## Sign-off
 
-`signoff run signoff/int1_array.toml -j 1` on the tree of the commit that brought the rotating
-`int1_transfer` deck ended SIGNOFF PASS, with the GDS of commit bb6cfe7.
+`signoff run signoff/int1_array.toml -j 1` at commit f4f4c18 ended SIGNOFF PASS (its GDS is the
+one of commit bb6cfe7).
 
 | Check | Result |
 |---|---|
