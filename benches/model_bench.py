@@ -5,6 +5,7 @@ import json
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model_blocks import BlockError, environment, need, simulate  # noqa: E402
-from model import figures  # noqa: E402
+from model import dither, figures  # noqa: E402
 from model.loop import thresholds  # noqa: E402
+from model.estimate import FULL_SCALE  # noqa: E402
 from model.parameters import ModelError, Parameters, checked  # noqa: E402
 from model.sndr import SndrError  # noqa: E402
 
@@ -33,6 +35,8 @@ JITTER_S = 10e-12
 # comparators. A mismatch run cannot be part of a run at one corner, so the figure is carried here.
 COMPARATOR_SIGMA_V = 4.59e-3
 ADDER_DIVISION = 4.9
+
+QUANTIZER = ROOT / "design" / "quantizer.sp"
 
 # DAC patterns of int1_transfer whose average equals each input: element k high in the first (a)
 # and second (b) pair of every four clocks. The code toggles at every level and is the higher one
@@ -64,6 +68,33 @@ def integrator_capacitors():
     return sizes, len(units)
 
 
+def quantizer_capacitors(path=QUANTIZER):
+    """Sizes of the adder's input capacitor and of the dither capacitor, read from the quantizer's
+    schematic, where each must be one size on both sides and the dither capacitor must sit on the
+    input capacitor's top plate."""
+    text = Path(path).read_text()
+    found = {}
+    for name in ("XCUP", "XCUN", "XCDP", "XCDN"):
+        lines = re.findall(rf"^{name}\s+(\S+)\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, flags=re.M | re.I)
+        if len(lines) > 1:
+            raise BlockError(f"{path}: {name} is placed {len(lines)} times")
+        if lines:
+            found[name] = lines[0]
+    missing = [name for name in ("XCDP", "XCDN") if name not in found]
+    if missing:
+        raise BlockError(f"{path}: no dither capacitor {' or '.join(missing)}, so the dither amplitude has no "
+                         "size to come from")
+    if "XCUP" not in found or "XCUN" not in found:
+        raise BlockError(f"{path}: no adder input capacitor XCUP and XCUN")
+    for side in ("P", "N"):
+        if found[f"XCD{side}"][0].lower() != found[f"XCU{side}"][0].lower():
+            raise BlockError(f"{path}: XCD{side} is not on XCU{side}'s top plate {found[f'XCU{side}'][0]}")
+    if found["XCUP"][1:] != found["XCUN"][1:] or found["XCDP"][1:] != found["XCDN"][1:]:
+        raise BlockError(f"{path}: the p and n sides of the adder input or dither capacitor differ in size")
+    return dict(adder_w=found["XCUP"][1], adder_l=found["XCUP"][2], dither_w=found["XCDP"][1],
+                dither_l=found["XCDP"][2])
+
+
 def measure_blocks(settings):
     """Figures of every block that feeds the model, at this corner."""
     blocks = measure_loop_blocks(settings)
@@ -77,11 +108,13 @@ def measure_loop_blocks(settings):
     folder = Path(settings["SIGNOFF_DIR"])
     blocks = {}
 
-    # Measure integrator 1's capacitors as drawn, and the ladder's reference drop
+    # Measure integrator 1's and the quantizer's capacitors as drawn, and the ladder's reference drop
     sizes, blocks["dac_units"] = integrator_capacitors()
+    sizes.update(quantizer_capacitors())
     printed = simulate("benches/model_passives.sp", folder / "passives", settings, sizes)
-    blocks["unit_ff"], blocks["integrating_ff"], blocks["reference_drop_v"] = need(
-        printed, ["unit_ff", "integrating_ff", "reference_drop_v"], "model_passives")
+    (blocks["unit_ff"], blocks["integrating_ff"], blocks["adder_ff"], blocks["dither_ff"],
+     blocks["reference_drop_v"]) = need(printed, ["unit_ff", "integrating_ff", "adder_ff", "dither_ff",
+                                                  "reference_drop_v"], "model_passives")
 
     # Measure both OTAs' gain and integrator 1's settling
     printed = simulate("benches/ota1_gain.sp", folder / "ota1_gain", settings)
@@ -162,7 +195,9 @@ def static_parameters(settings, blocks):
         input_gain_error=gain_error,
         distortion_c2_per_v=second,
         distortion_c3_per_v2=third,
-        reference_drop_v=blocks["reference_drop_v"]))
+        reference_drop_v=blocks["reference_drop_v"],
+        dither=dither.DEFAULT_MODE,
+        dither_amplitude_v=dither.amplitude_at_y(blocks["dither_ff"], blocks["adder_ff"], FULL_SCALE)))
 
 
 def model_parameters(settings, blocks):
@@ -182,10 +217,90 @@ def model_parameters(settings, blocks):
         ripple_gain_v_per_v=(blocks["supply_error_v"] - blocks["transfer_errors_v"][0.0]) / SUPPLY_STEP_V))
 
 
+def mode_name(mode):
+    return "on" if mode else "off"
+
+
+def level_name(level_dbfs):
+    return f"m{abs(level_dbfs):g}" if level_dbfs < 0 else f"{level_dbfs:g}"
+
+
+def report_dither(parameters, default_figures):
+    """Figures of both dither modes: the default mode's from the runs already made, the other's
+    run here. default_figures holds the default mode's -6 dBFS SNDR, ripple SNDR, overload-free
+    level and DC sweep."""
+    started = time.process_time()
+    report("dither_mode", int(parameters.dither))
+    report("dither_amplitude_mv", parameters.dither_amplitude_v * 1e3)
+    for mode in (True, False):
+        name = mode_name(mode)
+        moded = figures.with_dither(parameters, mode)
+        if mode == parameters.dither:
+            known = {figures.TEST_LEVEL_DBFS: default_figures["sndr_db"]}
+            ripple, free, sweep = (default_figures[key] for key in ("sndr_ripple_db", "overload_free_dbfs", "sweep"))
+        else:
+            known = {}
+            ripple = figures.sndr_ripple_db(moded)
+            free = figures.overload_free_dbfs(moded, grid=figures.WIDE_OVERLOAD_GRID_DBFS)
+            sweep = figures.dc_sweep(moded, mismatch_shapes=False)
+
+        # Sweep the sine level, then give the rows' figures in this mode
+        for level, value in figures.sndr_against_amplitude(moded, known=known).items():
+            report(f"sndr_{level_name(level)}dbfs_{name}_db", value)
+        report(f"sndr_ripple_{name}_db", ripple)
+        report(f"overload_free_{name}_dbfs", free)
+        for key in ("tone_dbfs", "tone_at_v", "tone_hz", "swing1_v", "swing2_v"):
+            report(f"sweep_{key.replace('_', f'_{name}_', 1)}", sweep[key])
+        progress(f"dither mode {name}: {time.process_time() - started:.1f} s of CPU so far")
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
 def report(name, value):
     if not math.isfinite(value):
         raise ModelError(f"{name} is not finite")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def report_model(parameters):
+    """Every figure of the model at one corner's parameters."""
+    report("jitter_external_ps", parameters.jitter_s * 1e12)
+    report("jitter_clock_path_ps", parameters.clock_path_jitter_s * 1e12)
+
+    # Run the sine at -6 dBFS, with and without supply ripple
+    run = figures.sine_run(parameters)
+    report("sndr_db", run.sndr_db)
+    report("snr_db", run.snr_db)
+    for order, power in run.harmonic_powers.items():
+        report(f"hd{order}_dbc", 10 * math.log10(power / run.signal_power) if power > 0 else -999.0)
+    ripple = figures.sndr_ripple_db(parameters)
+    report("sndr_ripple_db", ripple)
+
+    # Find the largest sine without overload, thresholds moved by 3 sigma both ways
+    levels = figures.overload_levels(parameters, progress=progress)
+    report("overload_free_dbfs", min(levels.values()))
+
+    # Give each term's in-band power alone
+    ideal, powers = figures.term_powers(parameters)
+    report("ideal_noise_v2", ideal)
+    for term, power in powers.items():
+        report(f"term_{term}_v2", power)
+
+    # Sweep DC finely for the swings and tones, and draw capacitor mismatch for the SNDR spread
+    sweep = figures.dc_sweep(parameters, progress=progress)
+    for name in ("swing1_v", "swing1_at_v", "swing2_v", "swing2_at_v", "tone_dbfs", "tone_at_v",
+                 "dwa_tone_linear_dbfs", "dwa_tone_quadratic_dbfs"):
+        report(f"sweep_{name}", sweep[name])
+    mean, sigma, lowest = figures.snr_variation(parameters)
+    report("sndr_mismatch_mean_db", mean)
+    report("sndr_mismatch_sigma_db", sigma)
+    report("sndr_mismatch_min_db", lowest)
+
+    # Give both dither modes, reusing the default mode's runs
+    report_dither(parameters, dict(sndr_db=run.sndr_db, sndr_ripple_db=ripple,
+                                   overload_free_dbfs=min(levels.values()), sweep=sweep))
 
 
 def main():
@@ -200,36 +315,7 @@ def main():
         record = {name: (None if value == math.inf else value) for name, value in parameters.__dict__.items()}
         (Path(settings["SIGNOFF_DIR"]) / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
-        report("jitter_external_ps", parameters.jitter_s * 1e12)
-        report("jitter_clock_path_ps", parameters.clock_path_jitter_s * 1e12)
-
-        # Run the sine at -6 dBFS, with and without supply ripple
-        run = figures.sine_run(parameters)
-        report("sndr_db", run.sndr_db)
-        report("snr_db", run.snr_db)
-        for order, power in run.harmonic_powers.items():
-            report(f"hd{order}_dbc", 10 * math.log10(power / run.signal_power) if power > 0 else -999.0)
-        report("sndr_ripple_db", figures.sndr_ripple_db(parameters))
-
-        # Find the largest sine without overload, thresholds moved by 3 sigma both ways
-        levels = figures.overload_levels(parameters, progress=lambda text: print(f"model: {text}", flush=True))
-        report("overload_free_dbfs", min(levels.values()))
-
-        # Give each term's in-band power alone
-        ideal, powers = figures.term_powers(parameters)
-        report("ideal_noise_v2", ideal)
-        for term, power in powers.items():
-            report(f"term_{term}_v2", power)
-
-        # Sweep DC finely for the swings and tones, and draw capacitor mismatch for the SNDR spread
-        sweep = figures.dc_sweep(parameters, progress=lambda text: print(f"model: {text}", flush=True))
-        for name in ("swing1_v", "swing1_at_v", "swing2_v", "swing2_at_v", "tone_dbfs", "tone_at_v",
-                     "dwa_tone_linear_dbfs", "dwa_tone_quadratic_dbfs"):
-            report(f"sweep_{name}", sweep[name])
-        mean, sigma, lowest = figures.snr_variation(parameters)
-        report("sndr_mismatch_mean_db", mean)
-        report("sndr_mismatch_sigma_db", sigma)
-        report("sndr_mismatch_min_db", lowest)
+        report_model(parameters)
     except (BlockError, ModelError, SndrError) as error:
         print(f"model: {error}", flush=True)
         return 1

@@ -2,6 +2,7 @@
 """Model against the transistor modulator at DC"""
 import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -23,11 +24,14 @@ from model.parameters import ModelError  # noqa: E402
 LEVEL_V = 0.3
 
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "dwa_cosim.so"
+MOD_DC_DECK = ROOT / "benches" / "mod_dc.sp"
 
 
 def comparison_parameters(settings, blocks):
     """The model at this corner with the terms that the transistor run has: no noise, no supply
-    ripple and no mismatch draw, the DAC units and adder capacitors as drawn."""
+    ripple and no mismatch draw, the DAC units and adder capacitors as drawn, and the default
+    dither mode, which the transistor deck is given too. Both start the LFSR from its seed at
+    reset."""
     parameters = model_bench.static_parameters(settings, blocks)
     for name in ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "jitter_s", "clock_path_jitter_s",
                  "ripple_amplitude_v", "comparator_offset_sigma_v"):
@@ -38,13 +42,16 @@ def comparison_parameters(settings, blocks):
     return parameters
 
 
-def transistor_dc(settings, level_v):
+def transistor_dc(settings, level_v, dither_mode):
     """Loop estimate and DAC disagreements of the whole modulator at a DC input, by mod_dc and its
-    post script."""
+    post script, with the deck's dither set to the model's mode."""
     if not COSIM_LIBRARY.is_file():
         raise BlockError(f"{COSIM_LIBRARY} is missing: make cosim builds the DWA logic")
+    if not re.search(r"^\.param\s+dither\s*=", MOD_DC_DECK.read_text(), flags=re.M | re.I):
+        raise BlockError(f"{MOD_DC_DECK} has no dither parameter, so its run cannot be given the model's dither mode")
     folder = Path(settings["SIGNOFF_DIR"]) / "mod_dc"
-    printed = simulate("benches/mod_dc.sp", folder, settings, dict(vin=level_v), post="benches/mod_post.py")
+    printed = simulate("benches/mod_dc.sp", folder, settings, dict(vin=level_v, dither=int(dither_mode)),
+                       post="benches/mod_post.py")
     estimate_v, dac_errors = need(printed, ["dc_estimate_v", "dac_errors"], "mod_dc")
     return estimate_v, int(dac_errors)
 
@@ -72,10 +79,11 @@ def main():
         # Run the model and the transistors at the same input, one estimator for both
         model_v = figures.dc_estimate(parameters, LEVEL_V)
         print(f"model_match: model at {LEVEL_V} V gives {model_v:.6f} V", flush=True)
-        transistor_v, dac_errors = transistor_dc(settings, LEVEL_V)
+        transistor_v, dac_errors = transistor_dc(settings, LEVEL_V, parameters.dither)
         errors = comparison(model_v, transistor_v)
 
         model_bench.report("level_v", LEVEL_V)
+        model_bench.report("dither_mode", int(parameters.dither))
         model_bench.report("transistor_dc_v", transistor_v)
         model_bench.report("model_dc_v", model_v)
         model_bench.report("transistor_dac_errors", dac_errors)

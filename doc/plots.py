@@ -20,12 +20,12 @@ from model.sndr import SndrError, measure_sndr, power_spectrum  # noqa: E402
 FULL_SCALE_V = 0.6
 TRACKING_LIMIT_PCT = 0.5
 DC_LEVELS = np.linspace(-0.45, 0.45, 121)
-AMPLITUDE_LEVELS_DBFS = np.concatenate([np.arange(-80.0, -12.0, 2.0), np.arange(-12.0, 0.01, 0.5)])
 FIGURE_SIZE = (8, 5)
 DPI = 100
 PALETTE = ["#1f77b4", "#d62728", "#2ca02c", "#ff7f0e", "#9467bd", "#8c564b", "#e377c2", "#7f7f7f"]
 DC_FOLDER = re.compile(r"^(?P<corner>.+)_vin_(?P<vin>[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 FIGURE_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)\s*$")
+AMPLITUDE_FIGURE = re.compile(r"^sndr_m(?P<level>[0-9]+(?:\.[0-9]+)?)dbfs_(?P<mode>on|off)_db$")
 
 
 class PlotError(Exception):
@@ -78,6 +78,37 @@ def printed_figures(path):
             except ValueError:
                 raise PlotError(f"{path}: {match['name']} is not a number: {match['value']!r}") from None
     return values
+
+
+def read_amplitude_table(path):
+    """SNDR against sine level and the overload-free level, each with the dither mode on and off,
+    as the model bench printed them: {mode: (levels, SNDR values, overload-free level)}."""
+    values = printed_figures(path)
+    expected = [float(level) for level in figures.AMPLITUDE_GRID_DBFS]
+    table = {}
+    for mode in ("on", "off"):
+        points = {}
+        for name, value in values.items():
+            match = AMPLITUDE_FIGURE.match(name)
+            if match and match["mode"] == mode:
+                points[-float(match["level"])] = value
+        if sorted(points) != expected:
+            raise PlotError(f"{path}: the SNDR with dither {mode} is not printed at exactly the levels "
+                            f"{expected[0]:g} to {expected[-1]:g} dBFS")
+        free = values.get(f"overload_free_{mode}_dbfs")
+        if free is None or not math.isfinite(free) or not all(math.isfinite(points[level]) for level in expected):
+            raise PlotError(f"{path}: a figure with dither {mode} is missing or not finite")
+        table[mode] = (expected, [points[level] for level in expected], free)
+    return table
+
+
+def read_amplitude_tables(spec, corners):
+    tables = {}
+    for corner in corner_order(corners):
+        path = spec / "model" / corner / "command.log"
+        tables[corner] = read_amplitude_table(path)
+        progress(f"read {path}")
+    return tables
 
 
 def read_dc_runs(spec):
@@ -237,34 +268,39 @@ def plot_spectrum(spec, parameters, shown, note, out):
     save(figure, out / "spectrum.png", source)
 
 
-def plot_sndr_amplitude(spec, parameters, shown, note, out):
+def plot_sndr_amplitude(spec, tables, note, out):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    palette = colours(parameters)
-    for corner in shown:
-        values = []
-        for level in AMPLITUDE_LEVELS_DBFS:
-            try:
-                values.append(figures.sine_run(parameters[corner], float(level)).sndr_db)
-            except SndrError as error:
-                raise PlotError(f"model at {corner}, {level} dBFS: {error}") from None
-        axes.plot(AMPLITUDE_LEVELS_DBFS, values, marker=".", markersize=3, linewidth=1, color=palette[corner],
-                  label=f"{corner}")
-        free = figures.overload_free_dbfs(parameters[corner])
-        axes.axvline(free, color=palette[corner], linestyle=":", linewidth=1,
-                     label=f"{corner}: overload-free to {free:.1f} dBFS")
-        progress(f"SNDR against amplitude at {corner}: peak {max(values):.2f} dB, overload-free to {free:.1f} dBFS")
-    axes.axvline(figures.TEST_LEVEL_DBFS, color="0.4", linestyle="--", linewidth=1,
+    # Colour by mode, so the two modes read apart: tt drawn bold, the other corners thin
+    mode_colours = {"on": PALETTE[0], "off": PALETTE[1]}
+    others = [corner for corner in corner_order(tables) if corner != "tt"]
+    for mode in ("on", "off"):
+        for corner in corner_order(tables):
+            levels, values, _ = tables[corner][mode]
+            bold = corner == "tt"
+            label = f"dither {mode}, tt" if bold else None
+            if corner == (others[0] if others else None):
+                label = f"dither {mode}, {', '.join(others)}"
+            axes.plot(levels, values, marker="." if bold else None, markersize=4, linewidth=1.4 if bold else 0.7,
+                      alpha=1.0 if bold else 0.55, color=mode_colours[mode], label=label)
+    for mode, style in (("on", "-"), ("off", "--")):
+        corner = min(corner_order(tables), key=lambda name: tables[name][mode][2])
+        free = tables[corner][mode][2]
+        axes.axvline(free, color="0.2", linestyle=style, linewidth=0.8)
+        axes.text(free, 0.02, f" overload-free, dither {mode}: {free:.1f} dBFS ({corner})", rotation=90, fontsize=7,
+                  color="0.2", transform=axes.get_xaxis_transform(), va="bottom")
+        progress(f"overload-free with dither {mode}: {free:.1f} dBFS at {corner}")
+    axes.axvline(figures.TEST_LEVEL_DBFS, color="0.5", linestyle=":", linewidth=1,
                  label=f"test level {figures.TEST_LEVEL_DBFS:.0f} dBFS")
-    axes.set_xlim(AMPLITUDE_LEVELS_DBFS[0], 0)
+    axes.set_xlim(figures.AMPLITUDE_GRID_DBFS[0] - 1, 0)
     axes.set_xlabel("Input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 20 kHz (dB)")
-    axes.set_title("SNDR against input amplitude, model")
+    axes.set_title("SNDR against input amplitude, model, dither mode on and off")
     axes.grid(True, linewidth=0.3)
-    axes.legend(loc="upper left", fontsize=8)
-    source = f"{spec}/model/{{{','.join(shown)}}}/parameters.json"
-    caption(figure, f"Behavioural model with parameters from {source}. "
-                    f"Overload-free level with comparator thresholds moved by {figures.OFFSET_SIGMAS:.0f} sigma.{note}")
+    axes.legend(loc="upper left", fontsize=7, ncol=2)
+    source = f"{spec}/model/{{{','.join(corner_order(tables))}}}/command.log"
+    caption(figure, f"Behavioural model bench at each corner, from {source}. Overload-free level of the worst "
+                    f"corner, comparator thresholds moved by {figures.OFFSET_SIGMAS:.0f} sigma.{note}")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, out / "sndr_amplitude.png", source)
 
@@ -379,6 +415,7 @@ def main(argv):
             progress(f"no parameters.json at {corner}, model left out there")
         runs = read_dc_runs(spec)
         loops = read_loop_runs(spec)
+        tables = read_amplitude_tables(spec, parameters)
 
         # Pick the worst corner by the model's SNDR at -6 dBFS
         sndr = {corner: figures.sndr_db(values) for corner, values in parameters.items()}
@@ -395,7 +432,7 @@ def main(argv):
         differences, (largest, corner, level) = model_minus_transistors(parameters, runs)
         progress(f"model minus transistors over {len(differences)} DC points: at most {largest:+.4f} %FS "
                  f"({corner}, {level:g} V)")
-        plot_sndr_amplitude(spec, parameters, shown, note, out)
+        plot_sndr_amplitude(spec, tables, note, out)
     except (PlotError, ModelError, SndrError) as error:
         print(f"plots: error: {error}", flush=True)
         return 1

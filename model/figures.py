@@ -17,12 +17,18 @@ LEAD_CLOCKS = 512
 TEST_LEVEL_DBFS = -6.0
 TERM_PHASES = 8
 
+# SNDR against amplitude, with the dither mode on and off
+AMPLITUDE_GRID_DBFS = np.arange(-40.0, -3.0 + 1e-9, 1.0)
+
 # Stretch row condition
 RIPPLE_AMPLITUDE_V = 0.02
 RIPPLE_FREQUENCY_HZ = 10e3
 
 # Overload sweep
 OVERLOAD_GRID_DBFS = np.round(np.arange(-12.0, 0.0 + 1e-9, 0.1), 1)
+# The dither takes much of the margin (-12 dBFS at 100 mV), so the mode that the rows do not read
+# is searched from lower down, to give a figure rather than stop the bench
+WIDE_OVERLOAD_GRID_DBFS = np.round(np.arange(-30.0, 0.0 + 1e-9, 0.1), 1)
 OVERLOAD_CLOCKS = RECORD_CLOCKS
 OVERLOAD_CYCLES = SIGNAL_CYCLES
 OFFSET_SIGMAS = 3.0
@@ -74,6 +80,21 @@ def sndr_ripple_db(parameters, seed=0):
     return sndr_db(rippled, seed)
 
 
+def sndr_against_amplitude(parameters, levels_dbfs=AMPLITUDE_GRID_DBFS, seed=0, known=None):
+    """SNDR (dB) at each sine level, taking the levels already run from known."""
+    known = known or {}
+    values = {}
+    for level in levels_dbfs:
+        level = float(level)
+        values[level] = known[level] if level in known else sine_run(parameters, level, seed).sndr_db
+    return values
+
+
+def with_dither(parameters, mode):
+    """parameters with the dither mode set, its amplitude kept."""
+    return dataclasses.replace(parameters, dither=bool(mode))
+
+
 def term_powers(parameters, seed=0):
     """In-band noise and distortion power at -6 dBFS (V2 at the input) with one term on, less the
     ideal loop's, each the mean over TERM_PHASES starting phases of the sine. The ripple term is taken
@@ -116,25 +137,25 @@ def overloads(parameters, level_dbfs, shift_v, seed):
                 or np.max(np.abs(second)) > STATE_LIMIT_V)
 
 
-def overload_levels(parameters, seed=0, progress=None):
+def overload_levels(parameters, seed=0, progress=None, grid=OVERLOAD_GRID_DBFS):
     """For each threshold case, the largest level of the grid below the first that overloads."""
     levels = {}
     for name, shift_v in threshold_cases(parameters).items():
         passed = None
-        for level in OVERLOAD_GRID_DBFS:
+        for level in grid:
             if overloads(parameters, level, shift_v, seed):
                 break
             passed = float(level)
         if passed is None:
-            raise ModelError(f"the loop overloads at {OVERLOAD_GRID_DBFS[0]} dBFS with thresholds {name}")
+            raise ModelError(f"the loop overloads at {grid[0]} dBFS with thresholds {name}")
         if progress:
             progress(f"overload-free up to {passed:.1f} dBFS with thresholds {name}")
         levels[name] = passed
     return levels
 
 
-def overload_free_dbfs(parameters, seed=0, progress=None):
-    return min(overload_levels(parameters, seed, progress).values())
+def overload_free_dbfs(parameters, seed=0, progress=None, grid=OVERLOAD_GRID_DBFS):
+    return min(overload_levels(parameters, seed, progress, grid).values())
 
 
 def dc_estimate(parameters, dc_input, settle_clocks=estimate.SETTLE_CLOCKS, window_clocks=estimate.WINDOW_CLOCKS,
@@ -166,16 +187,18 @@ def adder_sigmas():
     return tuple(CMIM_SIGMA_AT_1_UM2 / math.sqrt(area) / math.sqrt(2) for area in ADDER_AREAS_UM2)
 
 
-def dc_sweep(parameters, levels=None, seed=0, progress=None):
+def dc_sweep(parameters, levels=None, seed=0, progress=None, mismatch_shapes=True):
     """Worst differential swing of each integrator over a fine grid of DC inputs, and the largest
-    in-band tone with and without DAC mismatch."""
+    in-band tone with and without DAC mismatch. Without mismatch_shapes only the parameters as
+    given are swept, and the result holds no tone of a mismatch shape."""
     if levels is None:
         levels = np.linspace(-SWEEP_SPAN_V, SWEEP_SPAN_V, SWEEP_LEVELS)
     clocks = SWEEP_SETTLE_CLOCKS + SWEEP_CLOCKS
     sigma = dac_unit_sigma()
-    shapes = {"as given": parameters,
-              "linear": dataclasses.replace(parameters, dac_unit_errors=polynomial_errors(sigma, 1)),
-              "quadratic": dataclasses.replace(parameters, dac_unit_errors=polynomial_errors(sigma, 2))}
+    shapes = {"as given": parameters}
+    if mismatch_shapes:
+        shapes["linear"] = dataclasses.replace(parameters, dac_unit_errors=polynomial_errors(sigma, 1))
+        shapes["quadratic"] = dataclasses.replace(parameters, dac_unit_errors=polynomial_errors(sigma, 2))
     full_scale_power = parameters.full_scale_v**2 / 2
     result = {"swing1_v": 0.0, "swing1_at_v": math.nan, "swing2_v": 0.0, "swing2_at_v": math.nan}
     tones = {name: (-math.inf, math.nan, math.nan) for name in shapes}
@@ -208,6 +231,8 @@ def dc_sweep(parameters, levels=None, seed=0, progress=None):
         if progress and (index + 1) % 200 == 0:
             progress(f"DC sweep: {index + 1} of {len(levels)} levels")
     for name, key in (("as given", "tone"), ("linear", "tone_linear"), ("quadratic", "tone_quadratic")):
+        if name not in shapes:
+            continue
         result[f"{key}_dbfs"], result[f"{key}_at_v"], result[f"{key}_hz"] = tones[name]
         if name != "as given" or any(parameters.dac_unit_errors):
             result[f"dwa_{key}_dbfs"], result[f"dwa_{key}_at_v"], result[f"dwa_{key}_hz"] = dwa_tones[name]

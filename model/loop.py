@@ -4,7 +4,7 @@ import math
 import numpy as np
 from numba import njit
 
-from . import terms
+from . import dither, terms
 from .parameters import ModelError, checked
 
 # Noise streams, one for each term, so that a term's draw does not depend on which others are on
@@ -15,7 +15,7 @@ JITTER_STREAM = 3
 
 
 @njit(cache=False)
-def run_loop(adder_input, integrator_input, coefficients, thresholds_v, offsets_v, hysteresis_v,
+def run_loop(adder_input, integrator_input, dither_v, coefficients, thresholds_v, offsets_v, hysteresis_v,
              unit_errors, unit_v, rotate, settling):
     (integrator1_gain, integrator2_gain, feedforward_input, feedforward_x1, feedforward_x2,
      pole1, gain1, pole2, gain2, input_gain) = coefficients
@@ -33,7 +33,7 @@ def run_loop(adder_input, integrator_input, coefficients, thresholds_v, offsets_
     pointer = 0
     for n in range(count_total):
         # adder and flash
-        y = feedforward_input * adder_input[n] + feedforward_x1 * x1 + feedforward_x2 * x2
+        y = feedforward_input * adder_input[n] + feedforward_x1 * x1 + feedforward_x2 * x2 + dither_v[n]
         count = terms.comparator_count(y, thresholds_v, offsets_v, hysteresis_v, decisions)
 
         # DWA and DAC
@@ -77,6 +77,14 @@ def integrator_input(parameters, input_samples, input_slope, seed):
     return sampled
 
 
+def dither_input(parameters, count):
+    """Dither at y for each clock from reset, zero with the mode off."""
+    if not parameters.dither:
+        return np.zeros(count)
+    scale = terms.reference_scale(parameters.reference_drop_v, parameters.full_scale_v)
+    return dither.dither_steps(count, scale * parameters.dither_amplitude_v)
+
+
 def thresholds(parameters):
     scale = terms.reference_scale(parameters.reference_drop_v, parameters.full_scale_v)
     unit_v = parameters.full_scale_v / 3
@@ -116,8 +124,8 @@ def simulate(parameters, input_samples, input_slope=None, seed=0, threshold_shif
     offsets_v = np.array(parameters.comparator_offsets_v, dtype=float) + np.asarray(threshold_shift_v, dtype=float)
     settling = (parameters.settling_time_constant_s, parameters.slew_rate_v_per_s, parameters.settling_time_s)
     sampled = integrator_input(parameters, input_samples, input_slope, seed)
-    return run_loop(input_samples, sampled, coefficients, levels_v, offsets_v, parameters.comparator_hysteresis_v,
-                    unit_errors, unit_v, parameters.dwa, settling)
+    return run_loop(input_samples, sampled, dither_input(parameters, len(input_samples)), coefficients, levels_v,
+                    offsets_v, parameters.comparator_hysteresis_v, unit_errors, unit_v, parameters.dwa, settling)
 
 
 def code_volts(codes, parameters):

@@ -73,6 +73,11 @@ class Parameters:
     # drop of refp - refn
     reference_drop_v: float = 0.0
 
+    # dither at y, one LFSR bit a clock on a capacitor at the adder (model.dither), amplitude at
+    # the nominal reference and scaled by its drop
+    dither: bool = False
+    dither_amplitude_v: float = 0.0
+
     @property
     def band_edge_hz(self):
         return self.sample_rate_hz / (2 * self.oversampling_ratio)
@@ -95,8 +100,10 @@ TERMS = {
     "reference_drop": ("reference_drop_v",),
 }
 
+# The dither is part of the loop as built, so the ideal loop and each single term keep its mode
 LOOP_FIELDS = ("sample_rate_hz", "oversampling_ratio", "full_scale_v", "integrator1_gain",
-               "integrator2_gain", "feedforward_x1", "feedforward_x2")
+               "integrator2_gain", "feedforward_x1", "feedforward_x2", "dither", "dither_amplitude_v")
+SWITCHES = ("dwa", "dither")
 
 
 def only_term(parameters, term):
@@ -115,7 +122,7 @@ def checked(parameters):
         value = getattr(parameters, field.name)
         values = value if isinstance(value, tuple) else (value,)
         for item in values:
-            if isinstance(item, bool) != (field.name == "dwa"):
+            if isinstance(item, bool) != (field.name in SWITCHES):
                 raise ModelError(f"{field.name} has the wrong type: {value!r}")
             if not isinstance(item, (int, float)) or math.isnan(item):
                 raise ModelError(f"{field.name} is not a number: {value!r}")
@@ -128,12 +135,15 @@ def checked(parameters):
             raise ModelError(f"{name} must be positive")
     not_negative = ("temperature_k", "ota1_flicker_v2", "ota1_white_v2", "settling_time_constant_s",
                     "comparator_offset_sigma_v", "comparator_hysteresis_v", "jitter_s", "clock_path_jitter_s",
-                    "ripple_amplitude_v", "ripple_frequency_hz")
+                    "ripple_amplitude_v", "ripple_frequency_hz", "dither_amplitude_v")
     for name in not_negative:
         if getattr(parameters, name) < 0:
             raise ModelError(f"{name} must not be negative")
     if parameters.reference_drop_v >= parameters.full_scale_v:
         raise ModelError("reference_drop_v must be smaller than full scale")
+    # Refuse the mode without an amplitude, because it would run as no dither at all
+    if parameters.dither and not parameters.dither_amplitude_v > 0:
+        raise ModelError("the dither mode is on but dither_amplitude_v is not positive")
     return parameters
 
 

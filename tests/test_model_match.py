@@ -12,7 +12,8 @@ from model.parameters import ModelError  # noqa: E402
 
 # Block figures of an ideal loop but for an input offset of integrator 1
 OFFSET_V = 1.2e-3
-BLOCKS = dict(dac_units=3, unit_ff=245.0, integrating_ff=1470.0, reference_drop_v=0.0, ota1_gain_db=200.0,
+BLOCKS = dict(dac_units=3, unit_ff=245.0, integrating_ff=1470.0, adder_ff=97.2, dither_ff=16.2,
+              reference_drop_v=0.0, ota1_gain_db=200.0,
               ota2_gain_db=200.0, settle_ns=1e-6, thresholds_v=[-0.4, 0.0, 0.4], hysteresis_v=0.0,
               transfer_errors_v={level: OFFSET_V for level in (-0.4, -0.2, 0.0, 0.2, 0.4)})
 SETTINGS = dict(SIGNOFF_TEMP="27")
@@ -59,17 +60,24 @@ def test_model_dc_carries_the_offset_with_its_sign():
     assert model_match.comparison(model_v, 0.3)["mean_err_signed_pct"] == pytest.approx(0.2, abs=1e-3)
 
 
+def dithered_deck(folder):
+    deck = folder / "mod_dc.sp"
+    deck.write_text("whole modulator\n.param vin=0\n.param dither=1\n.end\n")
+    return deck
+
+
 def test_transistor_figures_are_needed(monkeypatch, tmp_path):
     print("a transistor run that printed no DC value, or a word in its place, fails")
     monkeypatch.setattr(model_match, "COSIM_LIBRARY", Path(__file__))
+    monkeypatch.setattr(model_match, "MOD_DC_DECK", dithered_deck(tmp_path))
     settings = dict(SIGNOFF_DIR=str(tmp_path))
     monkeypatch.setattr(model_match, "simulate", lambda *arguments, **options: {"dac_errors": 0.0})
     with pytest.raises(model_blocks.BlockError, match="printed no dc_estimate_v"):
-        model_match.transistor_dc(settings, 0.3)
+        model_match.transistor_dc(settings, 0.3, False)
     monkeypatch.setattr(model_match, "simulate",
                         lambda *arguments, **options: {"dc_estimate_v": "error:", "dac_errors": 0.0})
     with pytest.raises(model_blocks.BlockError, match="not a number"):
-        model_match.transistor_dc(settings, 0.3)
+        model_match.transistor_dc(settings, 0.3, False)
 
 
 def test_transistor_run_reads_its_estimate(monkeypatch, tmp_path):
@@ -81,16 +89,35 @@ def test_transistor_run_reads_its_estimate(monkeypatch, tmp_path):
         return {"dc_estimate_v": 0.2991, "dac_errors": 0.0}
 
     monkeypatch.setattr(model_match, "COSIM_LIBRARY", Path(__file__))
+    monkeypatch.setattr(model_match, "MOD_DC_DECK", dithered_deck(tmp_path))
     monkeypatch.setattr(model_match, "simulate", run)
-    assert model_match.transistor_dc(dict(SIGNOFF_DIR=str(tmp_path)), 0.3) == (0.2991, 0)
-    assert asked == dict(deck="benches/mod_dc.sp", parameters={"vin": 0.3}, post="benches/mod_post.py")
+    assert model_match.transistor_dc(dict(SIGNOFF_DIR=str(tmp_path)), 0.3, True) == (0.2991, 0)
+    assert asked == dict(deck="benches/mod_dc.sp", parameters={"vin": 0.3, "dither": 1}, post="benches/mod_post.py")
+
+
+def test_deck_without_dither_parameter_fails(monkeypatch, tmp_path):
+    print("a mod_dc deck with no dither parameter fails before ngspice starts, as its mode can't be set")
+    deck = tmp_path / "mod_dc.sp"
+    deck.write_text("whole modulator\n.param vin=0\n.end\n")
+    monkeypatch.setattr(model_match, "COSIM_LIBRARY", Path(__file__))
+    monkeypatch.setattr(model_match, "MOD_DC_DECK", deck)
+    monkeypatch.setattr(model_match, "simulate", lambda *arguments, **options: pytest.fail("ngspice was started"))
+    with pytest.raises(model_blocks.BlockError, match="no dither parameter"):
+        model_match.transistor_dc(dict(SIGNOFF_DIR=str(tmp_path)), 0.3, False)
+
+
+def test_comparison_keeps_the_default_dither_mode():
+    print("the comparison's model runs in the default dither mode, with the amplitude of the capacitors")
+    parameters = model_match.comparison_parameters(SETTINGS, BLOCKS)
+    assert parameters.dither == model_match.model_bench.dither.DEFAULT_MODE
+    assert parameters.dither_amplitude_v == pytest.approx(0.6 * 16.2 / 97.2)
 
 
 def test_missing_logic_library_fails(monkeypatch, tmp_path):
     print("without the built DWA logic the transistor run fails before ngspice starts")
     monkeypatch.setattr(model_match, "COSIM_LIBRARY", tmp_path / "dwa_cosim.so")
     with pytest.raises(model_blocks.BlockError, match="make cosim"):
-        model_match.transistor_dc(dict(SIGNOFF_DIR=str(tmp_path)), 0.3)
+        model_match.transistor_dc(dict(SIGNOFF_DIR=str(tmp_path)), 0.3, False)
 
 
 def test_outside_the_signoff_fails(monkeypatch, capsys):

@@ -221,3 +221,38 @@ def test_model_minus_transistors_needs_a_shared_corner():
     print("transistor points at corners without parameters give nothing to compare")
     with pytest.raises(plots.PlotError, match="no transistor point"):
         plots.model_minus_transistors({"tt": Parameters()}, {"ss_hot": [(0.1, 0.1, "extracted")]})
+
+
+def amplitude_log(path, skip=None, overload=True):
+    lines = ["model: parameter dither False", "sndr_db = 79.3"]
+    for mode, offset in (("on", 1.0), ("off", 0.0)):
+        for level in range(-40, -2):
+            if (level, mode) != skip:
+                lines.append(f"sndr_m{-level}dbfs_{mode}_db = {level + 120 + offset}")
+        if overload:
+            lines.append(f"overload_free_{mode}_dbfs = {-11.8 if mode == 'on' else -1.1}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_amplitude_table_read(tmp_path):
+    print("the model bench's SNDR at -40 to -3 dBFS and its overload-free level are read for both modes")
+    table = plots.read_amplitude_table(amplitude_log(tmp_path / "command.log"))
+    levels, values, free = table["on"]
+    assert levels == [float(level) for level in range(-40, -2)]
+    assert values[0] == 81.0 and values[-1] == 118.0
+    assert free == -11.8
+    assert table["off"][1][0] == 80.0 and table["off"][2] == -1.1
+
+
+def test_amplitude_table_with_a_level_missing_fails(tmp_path):
+    print("a level missing from one mode's table fails and names the mode")
+    with pytest.raises(plots.PlotError, match="dither off"):
+        plots.read_amplitude_table(amplitude_log(tmp_path / "command.log", skip=(-17, "off")))
+
+
+def test_amplitude_table_without_overload_level_fails(tmp_path):
+    print("a table without the overload-free level fails")
+    with pytest.raises(plots.PlotError, match="missing or not finite"):
+        plots.read_amplitude_table(amplitude_log(tmp_path / "command.log", overload=False))

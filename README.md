@@ -262,6 +262,7 @@ commit 933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
 | Supply ripple | `int1_transfer` at zero input on a supply 20 mV higher, clock and DAC drive levels following it |
 | DAC mismatch | one fixed draw at the kit's cap_cmim sigma for the unit's area |
 | Clock path jitter | `clock_jitter` and its post script: .noise of the phase 1 path from the pin to p1, an estimate |
+| Dither amplitude | `model_passives`: the adder's input capacitor and the dither capacitor, sizes of XCUP and XCDP read from `design/quantizer.sp`, amplitude (refp - refn) times their ratio |
 
 The sampling edge is p1 falling, which opens integrator 1's top-plate switches. `clock_jitter`
 biases the phase 1 input in turn so that each of the four stages of that path (n1b, n1, x1, p1)
@@ -291,6 +292,8 @@ pin), which comes from outside the modulator. Both stand in `signoff/pending` un
 | `dc_estimate_v` | Mean code plus integrator 1's residual over 12 + 64 clocks, by `model/estimate.py`, which `benches/mod_post.py` also uses |
 | `swing1_v`, `swing2_v` | Largest differential integrator output over 1201 DC levels from -0.3 to 0.3 V, 8192 clocks each |
 | `tone_*`, `dwa_tone_*` | Largest in-band tone of the output, and of the DAC error alone, over the same DC levels, with the parameters' own DAC errors and with linear and quadratic error shapes ("Characterizing and minimizing spurious responses in Delta-Sigma modulators", section 5.2) |
+| `sndr_m<N>dbfs_on_db`, `sndr_m<N>dbfs_off_db` | SNDR at -N dBFS from -40 to -3 dBFS in 1 dB steps, with the dither mode on and off |
+| `overload_free_on_dbfs`, `sweep_tone_on_dbfs`, `sweep_swing1_on_v` and the like | The figures above with the dither mode on, and with `_off_` off. The default mode's are those of its rows, and the other mode's overload search starts at -30 dBFS |
 | `sndr_mismatch_*_db` | Mean, sigma and lowest SNDR over 16 fixed draws of DAC unit and adder capacitor mismatch at the kit's cap_cmim sigma, a Monte Carlo check as in "Simultaneous SNR and SNR-Variation Optimization for Sigma-Delta Modulator Design", section IV |
 
 Note that the ideal loop is not free of distortion. At 6.48 kHz and -6 dBFS its quantization error
@@ -298,6 +301,18 @@ carries a third harmonic near -86 dBc at 19.45 kHz, where the noise shaping is w
 SNDR is 84.3 dB while the SNR without harmonics is 89.6 dB (88.6 dB from the linear model of the
 NTF). Any small change of the loop moves that harmonic by a few 1e-11 V2, which limits how finely
 the `term_*_v2` figures resolve a small term, and is why they are averaged over starting phases.
+
+### Dither mode
+
+The parameters `dither` and `dither_amplitude_v` add one bit of the DWA logic's 15-bit LFSR at y
+each clock, up by the amplitude for a one and down for a zero (`model/dither.py`, which holds the
+polynomial, the seed and `ALIGNMENT_CLOCKS`, the updates between reset and the first comparison).
+The model bench sets the mode to `DEFAULT_MODE` of that file, so every locked row reads the
+default, and prints both modes. Changing that one constant turns the mode on for the rows, for
+`model_match` and for the deck parameter `dither` that `model_match` gives `mod_dc`. Both modes
+take about 12 s of CPU a corner (`signoff sim signoff/vindsm.toml model --corner tt` outside CI,
+with the dither capacitors placed in a scratch copy of the quantizer). `doc/notes/dither-overload.md`
+says why the mode is off by default.
 
 ### Agreement with the transistors
 

@@ -144,6 +144,39 @@ noise referred to its input and divided by that input's slew (0.05 ps at ff_cold
 ss_cold), added in quadrature to the 10 ps assumed for the external clock. The supply ripple term
 enters the stretch row alone; the sndr row is judged on a clean supply.
 
+## Dither mode
+
+With `dither_en` high, a small capacitor on each adder top plate moves y, the quantizer's input,
+by a fixed amplitude up or down each clock, following one bit of a 15-bit LFSR (x^15 + x^14 + 1,
+period 32767, seed 15'h0001 at reset) that steps on the same edge as the DWA pointer. The loop
+shapes the dither like its quantization error, so it stays out of band, and it breaks up the
+loop's idle tones and the input-correlated error that costs SNDR near -10 dBFS. The amplitude is
++-100 mV at y for a dither capacitor of a sixth of the adder's input capacitor. The model reads it
+from the sizes of XCDP and XCDN in `design/quantizer.sp`. With `dither_en` low, both bottom plates
+stay at vcm and the modulator behaves as without the capacitors.
+
+The figures below come from the model only, with the parameters of the model bench at each corner
+in the CI run of 3db1b68 and the amplitude set to 100 mV, run through the model bench's own figure
+code outside the sign-off. No transistor run with the dither has been made.
+
+| Corner | Largest tone, fine DC sweep, on / off | SNDR at -6 dBFS, on / off | SNDR at -12 dBFS, on / off | SNDR at -40 dBFS, on / off | Overload-free, on / off |
+|---|---|---|---|---|---|
+| tt | -88.2 / -75.0 dBFS | 81.85 / 79.29 dB | 75.68 / 73.22 dB | 47.44 / 49.09 dB | -12.4 / -1.1 dBFS |
+| ss_cold | -90.0 / -77.0 dBFS | 82.17 / 81.91 dB | 75.79 / 73.55 dB | 48.35 / 49.51 dB | -9.5 / -0.9 dBFS |
+| ss_hot | -89.3 / -76.7 dBFS | 80.97 / 80.07 dB | 75.44 / 72.94 dB | 46.85 / 48.59 dB | -11.4 / -1.0 dBFS |
+| ff_cold | -88.5 / -74.8 dBFS | 81.44 / 79.28 dB | 76.08 / 73.40 dB | 47.31 / 50.07 dB | -11.4 / -1.2 dBFS |
+
+The dither lowers the largest idle tone by about 13 dB and fills the dip near -11 dBFS, where it
+gains 5.7 to 6.8 dB of SNDR. Below -14 dBFS it costs 0.6 to 2.8 dB (1.2 to 2.8 dB at -40 dBFS),
+and 1.4 to 2.0 dB at -3 dBFS. It also widens y. The model's overload-free level, which counts y
+beyond the outer threshold plus half a step, falls to between -12.4 and -9.5 dBFS, below the
+-3 dBFS of the specification. The loop itself stays stable up to -3 dBFS (83.6 dB at tt), but
+integrator 1's largest swing over the DC sweep grows from 0.20 V to 0.30 V.
+
+The mode is off by default (`DEFAULT_MODE` in `model/dither.py`), and the rows sndr,
+overload_free and sndr_ripple are judged in the default mode. The row `dither_tone` bounds the
+tone with the mode on to -85 dBFS at every corner.
+
 ## Plots
 
 ![Output spectrum](spectrum.png)
@@ -153,11 +186,13 @@ corner of lowest SNDR.
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-SNDR in 20 kHz against input amplitude from the model, with the -6 dBFS test level and the
-overload-free level marked. The curve is not smooth above -15 dBFS: the 2-bit quantizer's own
-error carries harmonics whose level depends on the amplitude, and near -10 dBFS the SNDR dips to
-about 70 dB at tt. The peak is 87.9 dB at tt and 86.6 dB at ff_cold, the corner of lowest SNDR,
-close to the overload-free level.
+SNDR in 20 kHz against input amplitude from -40 to -3 dBFS in 1 dB steps, from the model bench's
+table at each corner, with the dither mode on and off, the -6 dBFS test level and each mode's
+overload-free level at its worst corner. Without the dither the curve is not smooth above -15 dBFS:
+the 2-bit quantizer's own error carries harmonics whose level depends on the amplitude, and at
+-11 dBFS the SNDR dips to 69.9 dB at tt. With the dither the dip is gone, and the curve runs
+1 to 2 dB lower at small amplitudes. This plot was made from
+the dither runs described above (parameters of the CI run of 3db1b68, 100 mV).
 
 ![DC tracking](dc_tracking.png)
 
@@ -172,7 +207,8 @@ OTA1's differential loop gain in the integrating phase, extracted OTA1 in its in
 
 OTA1 as drawn from the kit's PCells, 6967 um2.
 
-The plots were made by `doc/plots.py` (`make plots`) from the folder of the CI run of 3db1b68.
+The plots were made by `doc/plots.py` (`make plots`) from the folder of the CI run of 3db1b68,
+the SNDR against amplitude from the dither runs on its parameters.
 
 ## Transistor sine
 
