@@ -52,8 +52,9 @@ cx2p x2p 0 1p
 cx2n x2n 0 1p
 
 .include design/quantizer.sp
+* dither mode off, its capacitors held at vcm
 xquant inp inn x1p x1n x2p x2n refp refn vcm t0 t1 t2 valid0 valid1 valid2
-+ p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 quantizer
++ p1 p1b p1d p1db p2 p2b p2d p2db clkc 0 vdd 0 vdd vdd 0 vdd 0 quantizer
 
 * near-metastable clocks on the middle comparator, 0 or 2 (a deck parameter, read at 1 ns)
 .param metastable=0
@@ -67,6 +68,8 @@ cvcm vcm 0 0.2p
 * down for several clocks, and the second decision from zero came out wrong by more than 9 mV.
 .ic v(xquant.bottom_up)={vicm} v(xquant.bottom_x1p)={vicm} v(xquant.bottom_x2p)={vicm}
 .ic v(xquant.bottom_un)={vicm} v(xquant.bottom_x1n)={vicm} v(xquant.bottom_x2n)={vicm}
+.ic v(xquant.bottom_dp)={vicm} v(xquant.bottom_dn)={vicm} v(xquant.select_dp)={vicm}
++ v(xquant.select_dn)={vicm}
 .ic v(xquant.th0p_bottom)={vicm} v(xquant.th0n_bottom)={vicm} v(xquant.th1p_bottom)={vicm}
 .ic v(xquant.th1n_bottom)={vicm} v(xquant.th2p_bottom)={vicm} v(xquant.th2n_bottom)={vicm}
 .ic v(xquant.top_p)={vrefn} v(xquant.top_n)={vrefn} v(xquant.th0p)={vrefn} v(xquant.th0n)={vrefn}

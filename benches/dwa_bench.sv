@@ -7,14 +7,23 @@ module dwa_bench;
     localparam real PERIOD = 195.3125;
     localparam real HIGH = 92.6;
     localparam int RANDOM_CLOCKS = 2000;
+    localparam int PERIOD_CLOCKS = 32767;
+    localparam logic [14:0] SEED = 15'h0001;
 
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic [2:0] therm = 3'b000;
     logic [2:0] valid = 3'b000;
+    logic       dither_en = 1'b1;
     logic [2:0] select;
     logic       ready;
     logic [1:0] code;
+    logic       dither_up;
+    logic       dither_up_b;
+    logic       dither_down;
+    logic       dither_down_b;
+    logic       dither_hold;
+    logic       dither_hold_b;
 
     dwa dut (.*);
 
@@ -27,6 +36,27 @@ module dwa_bench;
     int model_pointer = 0;
     int model_code = 0;
     logic [2:0] allowed_select = 3'b000;
+    int model_updates = 0;
+    int model_dither_index = 0;
+
+    // Dither sequence: the bit after k updates is dither_sequence[k]
+    // The first 15 bits are the seed's bits 14 down to 0, and every later bit is the sum of the
+    // bits 15 and 14 places before it, which is the register's recurrence read at its last stage.
+    bit dither_sequence[PERIOD_CLOCKS + 64];
+
+    task automatic build_sequence();
+        for (int k = 0; k < 15; k++) dither_sequence[k] = SEED[14 - k];
+        for (int k = 15; k < PERIOD_CLOCKS + 64; k++) dither_sequence[k] = dither_sequence[k - 15] ^ dither_sequence[k - 14];
+
+        // Check that the model's state comes back after exactly one period
+        for (int k = 1; k <= PERIOD_CLOCKS; k++) begin
+            bit same;
+            same = 1'b1;
+            for (int i = 0; i < 15 && same; i++) same = dither_sequence[k + i] == dither_sequence[i];
+            if (same != (k == PERIOD_CLOCKS))
+                fail($sformatf("reference sequence returns to the seed after %0d updates", k));
+        end
+    endtask
 
     // Elements that a comparator pattern stands for
     // A bubble (010, 101 and the like) counts every comparator that is high, so a single wrong
@@ -93,6 +123,21 @@ module dwa_bench;
             fail($sformatf("ready is %b with valid %b and phase 1 at %b", ready, valid, clk));
     end
 
+    // Check the six dither drives against the model's bit and the mode
+    task automatic expect_dither(string when);
+        logic held;
+        logic [5:0] got;
+        logic [5:0] want;
+        held = dither_sequence[model_dither_index];
+        got = {dither_hold_b, dither_hold, dither_down_b, dither_down, dither_up_b, dither_up};
+        want = {dither_en, ~dither_en, ~(dither_en & ~held), dither_en & ~held,
+                ~(dither_en & held), dither_en & held};
+        checks++;
+        if (got !== want)
+            fail($sformatf("dither drives %b %s, expected %b (bit %0d of the sequence, %0d updates, mode %b)",
+                           got, when, want, model_dither_index, model_updates, dither_en));
+    endtask
+
     // Reset at the present time
     task automatic assert_reset();
         allowed_select = ready ? rotation(0, elements(therm)) : 3'b000;
@@ -100,9 +145,12 @@ module dwa_bench;
         resets++;
         model_pointer = 0;
         model_code = 0;
+        model_updates = 0;
+        model_dither_index = 0;
         #0.5;
         expect_bits("code in reset", 3'(code), 3'(model_code));
         expect_bits("select in reset", select, allowed_select);
+        expect_dither("in reset");
     endtask
 
     // One clock of the modulator
@@ -129,12 +177,14 @@ module dwa_bench;
         if (rst_n === 1'b1) begin
             model_code = elements(therm);
             model_pointer = advance(model_pointer, elements(therm));
+            model_updates = (model_updates + 1) % PERIOD_CLOCKS;
         end
         clk = 1'b1;
         #1;
         expect_bits("code", 3'(code), 3'(model_code));
         expect_bits("ready in phase 1", 3'(ready), 3'b000);
         expect_bits("select in phase 1", select, 3'b000);
+        expect_dither("in phase 1");
 
         // Comparators reset
         #4 valid = 3'b000;
@@ -145,12 +195,14 @@ module dwa_bench;
             #(HIGH - 5);
         end
 
-        // Phase 1 falls and the decision arrives
+        // Phase 1 falls, the register takes the dither bit, and the decision arrives
         clk = 1'b0;
+        model_dither_index = (rst_n === 1'b1) ? model_updates : 0;
         #0.5 therm = levels;
         #0.5;
         expect_bits("select before decision-valid", select, 3'b000);
         expect_bits("ready before decision-valid", 3'(ready), 3'b000);
+        expect_dither("after phase 1 falls");
         elapsed = 1.0;
         for (int i = 0; i < 3; i++) begin
             #(step);
@@ -176,6 +228,25 @@ module dwa_bench;
         #(PERIOD - HIGH - 40 - (reset_action == 1 ? 0.5 : 0.0));
         expect_bits("select at the end of phase 2", select,
                     rotation(model_pointer, elements(levels)));
+        expect_dither("at the end of phase 2");
+    endtask
+
+    // One short clock with no decision, for the full period of the dither sequence
+    task automatic fast_clock();
+        clocks++;
+        if (rst_n === 1'b1) begin
+            model_code = elements(therm);
+            model_pointer = advance(model_pointer, elements(therm));
+            model_updates = (model_updates + 1) % PERIOD_CLOCKS;
+        end
+        clk = 1'b1;
+        #1;
+        expect_bits("code", 3'(code), 3'(model_code));
+        expect_dither("in phase 1");
+        #1 clk = 1'b0;
+        model_dither_index = (rst_n === 1'b1) ? model_updates : 0;
+        #1 expect_dither("after phase 1 falls");
+        #1;
     endtask
 
     // Count moving the pointer from where it is to a start element
@@ -193,7 +264,13 @@ module dwa_bench;
     endfunction
 
     initial begin
+        $display("dwa_bench: reference dither sequence");
+        build_sequence();
+
+        // Assert reset with an edge, as at power-up, since the dither register has no other clock
+        // before the first fall of phase 1
         $display("dwa_bench: reset and release");
+        #1 rst_n = 1'b0;
         run_clock(3'b011, order++, 0.4);
         run_clock(3'b111, order++, 0.4, 2);
         run_clock(3'b001, order++, 0.4);
@@ -225,15 +302,32 @@ module dwa_bench;
         for (int pattern = 0; pattern < 8; pattern++)
             run_clock(3'(pattern), order++, 12.0);
 
-        // Random patterns, valid orders and delays, with resets in the run
+        // Dither mode off for some clocks, then on again
+        $display("dwa_bench: dither mode off and on");
+        dither_en = 1'b0;
+        for (int i = 0; i < 20; i++) run_clock(3'(i % 8), order++, 0.4);
+        dither_en = 1'b1;
+        for (int i = 0; i < 20; i++) run_clock(3'(i % 8), order++, 0.4);
+
+        // Random patterns, valid orders and delays, with resets and mode changes in the run
         $display("dwa_bench: %0d random clocks with resets", RANDOM_CLOCKS);
         for (int i = 0; i < RANDOM_CLOCKS; i++) begin
             int action;
             action = 0;
             if (rst_n === 1'b0) action = 2;
             else if (draw(50) == 0) action = 1 + 2 * draw(2);
+            if (draw(40) == 0) dither_en = ~dither_en;
             run_clock(3'(draw(8)), draw(6), 0.1 + 0.1 * draw(40), action);
         end
+        dither_en = 1'b1;
+
+        // Whole period of the dither sequence from a reset, and past its wrap
+        $display("dwa_bench: %0d short clocks through the dither period", PERIOD_CLOCKS + 40);
+        run_clock(3'b000, order++, 0.4, 1);
+        run_clock(3'b000, order++, 0.4, 2);
+        valid = 3'b000;
+        therm = 3'b000;
+        repeat (PERIOD_CLOCKS + 40) fast_clock();
 
         $display("dwa_bench: %0d clocks, %0d resets, %0d checks", clocks, resets, checks);
         $display("failures = %0d", failures);

@@ -6,6 +6,7 @@ vindsm whole modulator at a DC input
 
 .param vin=0
 .param period=195.3125n
+.param dither=1
 * 12 settling clocks and 64 measured steps of integrator 1 need SETTLE_CLOCKS + WINDOW_CLOCKS + 1
 * phase 1 edges (benches/mod_post.py, which fails a run that is shorter); the run holds one more
 .param clocks=77
@@ -35,7 +36,10 @@ rphi2 phi2_src phi2 100
 vreset rst_src 0 PWL(0 0 150n 0 150.5n {vdd})
 rreset rst_src rst_n 100
 
-xdut inp inn refp refn phi1 phi2 rst_n code1 code0 vdd 0 vindsm
+* dither mode, 1 ties dither_en to vdd and 0 to ground
+edither dither_en 0 vdd 0 {dither}
+
+xdut inp inn refp refn phi1 phi2 rst_n dither_en code1 code0 vdd 0 vindsm
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 
@@ -45,7 +49,7 @@ ccode0 code0 0 5f
 .option rshunt=1e12
 
 .control
-save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
+save v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xquant.bottom_dp) v(xdut.xquant.bottom_dn)
 * XSPICE devices drop trtol to 1, and the deck keeps that. With trtol set back to 7, 8 of the 20
 * runs of CI with the chopper-stabilised OTA1 stopped on 'timestep too small' 0.5 to 1.5 ns after a
 * clock edge; with trtol 1 the four runs that had stopped ran through, at twice the time points
@@ -62,6 +66,7 @@ set wr_vecnames
 set wr_singlescale
 * 15 digits keep apart the time points that trtol 1 places within 1e-14 s at some edges
 set numdgt=15
-wrdata modulator.txt v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn)
+* The dither bottom plates serve benches/dither_alignment.py, outside CI
+wrdata modulator.txt v(phi1) v(code1) v(code0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vin_set) v(vdd) i(vsupply) v(refp_src) i(vrefp) v(refn_src) i(vrefn) v(xdut.xquant.bottom_dp) v(xdut.xquant.bottom_dn)
 .endc
 .end

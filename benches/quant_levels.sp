@@ -58,8 +58,9 @@ cx2p x2p 0 1p
 cx2n x2n 0 1p
 
 .include design/quantizer.sp
+* dither mode off, its capacitors held at vcm
 xquant inp inn x1p x1n x2p x2n refp refn vcm t0 t1 t2 valid0 valid1 valid2
-+ p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd 0 quantizer
++ p1 p1b p1d p1db p2 p2b p2d p2db clkc 0 vdd 0 vdd vdd 0 vdd 0 quantizer
 
 * CMFB capacitors of both OTAs on vcm
 cvcm vcm 0 0.2p

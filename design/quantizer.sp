@@ -1,6 +1,7 @@
 * Two-bit flash quantizer with passive adder
 .subckt quantizer inp inn x1p x1n x2p x2n refp refn vcm t0 t1 t2 valid0 valid1 valid2
-+ p1 p1b p1d p1db p2 p2b p2d p2db clkc vdd vss
++ p1 p1b p1d p1db p2 p2b p2d p2db clkc dither_up dither_up_b dither_down dither_down_b
++ dither_hold dither_hold_b vdd vss
 
 * adder, positive side, u : x1 : x2 = 97 : 195 : 136 fF
 XCUP top_p bottom_up cap_cmim w=8u l=8u
@@ -32,6 +33,31 @@ XRUN vcm bottom_un p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XR1N vcm bottom_x1n p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XR2N vcm bottom_x2n p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 
+* dither capacitors
+* 16.2 fF is a sixth of the u unit (97.3 fF). A 0.6 V differential step on their bottom plates is
+* then +-100 mV at y, whatever the top-plate load.
+XCDP top_p bottom_dp cap_cmim w=3.235u l=3.235u
+XCDN top_n bottom_dn cap_cmim w=3.235u l=3.235u
+
+* dither bottom plates to vcm in phase 2, and in both phases with the mode off
+XRDP vcm bottom_dp p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
+XRDN vcm bottom_dn p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
+XHDP vcm bottom_dp dither_hold dither_hold_b vdd vss tgate wn=1u wp=2u l=0.5u
+XHDN vcm bottom_dn dither_hold dither_hold_b vdd vss tgate wn=1u wp=2u l=0.5u
+
+* dither bottom plates to the selected reference in phase 1
+XSDP select_dp bottom_dp p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
+XSDN select_dn bottom_dn p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
+
+* select refp or refn by the dither bit, p side up for d = 1
+* The logic changes the selection just after phase 1 falls, so these nodes move in phase 2 while
+* the series switches above are open, and the bottom plates never see the change. One device
+* suffices at each reference, as at the top-plate switches.
+XMDPH select_dp dither_up_b refp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMDPL select_dp dither_down refn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMDNH select_dn dither_down_b refp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMDNL select_dn dither_up refn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+
 * top plates to refn in phase 2
 XMTP top_p p2 refn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMTN top_n p2 refn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -44,27 +70,35 @@ XLAD refp refn thhi thlo vcm vss ladder
 * bottom at vcm, then moved to a tap in phase 1 through the same switch as an adder branch.
 * The threshold scale follows the common mode of the two pairs closely, so both pairs must see
 * the same reset step and kickback. The taps are vcm +-45.5 mV, and 4.4 x 91 mV = 0.4 V at y.
+* Each also carries a third of the dither capacitor and its wire (6.1 fF), held still, so that it
+* stays a third of the adder and the thresholds stay where they are in y.
 XCR0 th0p th0p_bottom cap_cmim w=9.7u l=9.7u
+XCRD0 th0p vss cap_cmim w=1.96u l=1.96u
 XMR0 th0p p2 refn vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XSR0 thlo th0p_bottom p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
 XRR0 vcm th0p_bottom p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XCR1 th0n th0n_bottom cap_cmim w=9.7u l=9.7u
+XCRD1 th0n vss cap_cmim w=1.96u l=1.96u
 XMR1 th0n p2 refn vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XSR1 thhi th0n_bottom p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
 XRR1 vcm th0n_bottom p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XCR2 th1p th1p_bottom cap_cmim w=9.7u l=9.7u
+XCRD2 th1p vss cap_cmim w=1.96u l=1.96u
 XMR2 th1p p2 refn vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XSR2 vcm th1p_bottom p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
 XRR2 vcm th1p_bottom p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XCR3 th1n th1n_bottom cap_cmim w=9.7u l=9.7u
+XCRD3 th1n vss cap_cmim w=1.96u l=1.96u
 XMR3 th1n p2 refn vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XSR3 vcm th1n_bottom p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
 XRR3 vcm th1n_bottom p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XCR4 th2p th2p_bottom cap_cmim w=9.7u l=9.7u
+XCRD4 th2p vss cap_cmim w=1.96u l=1.96u
 XMR4 th2p p2 refn vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XSR4 thhi th2p_bottom p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
 XRR4 vcm th2p_bottom p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
 XCR5 th2n th2n_bottom cap_cmim w=9.7u l=9.7u
+XCRD5 th2n vss cap_cmim w=1.96u l=1.96u
 XMR5 th2n p2 refn vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 XSR5 thlo th2n_bottom p1d p1db vdd vss tgate wn=1u wp=2u l=0.5u
 XRR5 vcm th2n_bottom p2d p2db vdd vss tgate wn=1u wp=2u l=0.5u
@@ -83,6 +117,12 @@ XP1N bottom_x1n vss cparasitic c=14f
 XP2N bottom_x2n vss cparasitic c=11f
 XPTP top_p vss cparasitic c=10f
 XPTN top_n vss cparasitic c=10f
+XPDTP top_p vss cparasitic c=2f
+XPDTN top_n vss cparasitic c=2f
+XPDBP bottom_dp vss cparasitic c=8f
+XPDBN bottom_dn vss cparasitic c=8f
+XPDSP select_dp vss cparasitic c=4f
+XPDSN select_dn vss cparasitic c=4f
 XPR0T th0p vss cparasitic c=5f
 XPR0B th0p_bottom vss cparasitic c=11f
 XPR1T th0n vss cparasitic c=5f

@@ -19,9 +19,16 @@ set_input_transition 0.3 $decisions
 set_input_delay 20 -clock phase1 [get_ports rst_n]
 set_input_transition 0.3 [get_ports rst_n]
 
+# Dither mode pin, a static level, timed as reset is
+set_input_delay 20 -clock phase1 [get_ports dither_en]
+set_input_transition 0.3 [get_ports dither_en]
+
 # DAC drivers and the code register's reader
 set_output_delay 0 -clock phase1 -clock_fall $drives
 set_output_delay 20 -clock phase1 [get_ports {code[*]}]
+
+# Dither switches, set after phase 1 falls and needed when the next phase 1 starts
+set_output_delay 20 -clock phase1 [get_ports {dither_up dither_up_b dither_down dither_down_b dither_hold dither_hold_b}]
 set_load 0.02 [all_outputs]
 
 # Decision path

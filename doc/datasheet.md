@@ -51,6 +51,7 @@ with the output v at -0.6, -0.2, +0.2 or +0.6 V and thresholds at -0.4, 0 and +0
 | `refp`, `refn` | input | 0.9 V and 0.3 V references |
 | `phi1`, `phi2` | input | Two-phase non-overlapping clock, 5.12 MHz |
 | `rst_n` | input | Logic reset, active low, released in phase 1 |
+| `dither_en` | input | Dither mode, active high: a pseudo-random ±100 mV at the quantizer input (doc/notes/dither.md); a static level, tied to `vdd` or `vss` |
 | `code1`, `code0` | output | Output code, binary 0 to 3 for -0.6 V to +0.6 V, registered at the rising edge of phase 1 |
 
 ## Operating conditions
