@@ -6,7 +6,7 @@ vindsm whole modulator at a DC input
 
 .param vin=0
 .param period=195.3125n
-.param dither=1
+.param dither=0
 * 12 settling clocks and 64 measured steps of integrator 1 need SETTLE_CLOCKS + WINDOW_CLOCKS + 1
 * phase 1 edges (benches/mod_post.py, which fails a run that is shorter); the run holds one more
 .param clocks=77
@@ -36,7 +36,8 @@ rphi2 phi2_src phi2 100
 vreset rst_src 0 PWL(0 0 150n 0 150.5n {vdd})
 rreset rst_src rst_n 100
 
-* dither mode, 1 ties dither_en to vdd and 0 to ground
+* dither mode, 1 ties dither_en to vdd and 0 to ground. The mode is off by default, because
+* with it the overload-free level falls below -3 dBFS (doc/notes/dither-overload.md).
 edither dither_en 0 vdd 0 {dither}
 
 xdut inp inn refp refn phi1 phi2 rst_n dither_en code1 code0 vdd 0 vindsm

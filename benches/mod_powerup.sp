@@ -6,7 +6,7 @@ vindsm power-up from a supply ramp with the clocks running
 
 .param vin=0.3
 .param period=195.3125n
-.param dither=1
+.param dither=0
 
 * 1 us supply ramp, the fast ramp of bias_startup
 * The references, the input and the clock and reset drivers follow the supply, as they do when one
@@ -50,7 +50,8 @@ vreset_shape reset_shape 0 PWL(0 0 {release} 0 {release + 0.5n} 1)
 breset rst_src 0 V = v(vdd) * v(reset_shape)
 rreset rst_src rst_n 100
 
-* dither mode, 1 ties dither_en to vdd and 0 to ground
+* dither mode, 1 ties dither_en to vdd and 0 to ground. The mode is off by default, because
+* with it the overload-free level falls below -3 dBFS (doc/notes/dither-overload.md).
 edither dither_en 0 vdd 0 {dither}
 
 xdut inp inn refp refn phi1 phi2 rst_n dither_en code1 code0 vdd 0 vindsm

@@ -5,7 +5,7 @@ vindsm whole modulator on a slow ramp or a sine
 .include design/vindsm.sp
 
 .param period=195.3125n
-.param dither=1
+.param dither=0
 * A ramp holds its start for 12 settling clocks and then climbs to its end over ramp_clocks. A sine
 * (shape=1) starts at once and makes a whole number of cycles in any record clocks in a row.
 .param shape=0 start=-0.45 end=0.45 ramp_clocks=48 amplitude=0.3 cycles=3 record=64
@@ -37,7 +37,8 @@ rphi2 phi2_src phi2 100
 vreset rst_src 0 PWL(0 0 150n 0 150.5n {vdd})
 rreset rst_src rst_n 100
 
-* dither mode, 1 ties dither_en to vdd and 0 to ground
+* dither mode, 1 ties dither_en to vdd and 0 to ground. The mode is off by default, because
+* with it the overload-free level falls below -3 dBFS (doc/notes/dither-overload.md).
 edither dither_en 0 vdd 0 {dither}
 
 xdut inp inn refp refn phi1 phi2 rst_n dither_en code1 code0 vdd 0 vindsm

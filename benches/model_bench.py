@@ -33,8 +33,10 @@ JITTER_S = 10e-12
 # quantizer over 30 fixed-seed samples (comp_quant with the ladder taps started at their levels:
 # 4.58 mV at tt, 4.59 mV at ss_cold, the middle comparator), and the adder's division of y at the
 # comparators. A mismatch run cannot be part of a run at one corner, so the figure is carried here.
+# The division was 4.9 before the dither capacitors joined the top plates; their 16.2 fF and 2 fF
+# of wire over the 97.3 fF u capacitor add 0.19.
 COMPARATOR_SIGMA_V = 4.59e-3
-ADDER_DIVISION = 4.9
+ADDER_DIVISION = 5.1
 
 QUANTIZER = ROOT / "design" / "quantizer.sp"
 

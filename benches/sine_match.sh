@@ -6,7 +6,7 @@ out=${2:-build/sine_match}
 
 # Run the whole modulator on the sine, unless SINE_MATCH_TABLE names the table of an earlier run
 transistor=(signoff sim signoff/vindsm.toml mod_sine --corner tt -j 1 --out "$out"
-            --at shape=1 --at amplitude=0.3 --at cycles=1 --at record=512 --at clocks=664)
+            --at shape=1 --at amplitude=0.3 --at cycles=1 --at record=512 --at clocks=664 --at dither=0)
 commit=$(git rev-parse --short HEAD)
 if [ -n "$(git status --porcelain --untracked-files=no)" ]; then
     commit="$commit with uncommitted changes"

@@ -60,6 +60,7 @@ quantization noise.
 | `refp`, `refn` | input | 0.9 V and 0.3 V references |
 | `phi1`, `phi2` | input | Two-phase non-overlapping clock, 5.12 MHz, 92.6 ns phases |
 | `rst_n` | input | Logic reset, active low |
+| `dither_en` | input | Dither mode, active high: one LFSR bit a clock moves the quantizer input by +-100 mV (off by default) |
 | `code1`, `code0` | output | Output code, binary 0 to 3 for -0.6 V to +0.6 V, registered at the rising edge of phase 1 |
 
 ## Results
@@ -103,7 +104,7 @@ over the corners, inputs or samples that the row runs, and the next column names
 | sndr_ripple (stretch) | >= 74 dB | 79.11 dB | model, 20 mV at 10 kHz | ff_cold | printed, met |
 | model_agreement | <= 0.5 %FS | 0.032 %FS | model against the whole modulator at +0.3 V, OTA1 extracted | ff_cold | met |
 | dwa_bench | 0 failures | 0 | logic bench in Icarus, 36,586 checks | | met |
-| dwa_reset | 0 unknown outputs | 0 | Icarus reset test, 228 output bits | | met |
+| dwa_reset | 0 unknown outputs | 0 | Icarus reset test, 504 output bits | | met |
 | dwa_setup_slack | >= 0 ns | 0.381 ns | routed logic, 5% derate | slow Liberty | met |
 | dwa_hold_slack | >= 0 ns | 0.109 ns | routed logic, 5% derate | fast Liberty | met |
 | dwa_route | 0 violations | 0 | routed logic | | met |
@@ -278,7 +279,7 @@ full gain never appears during an edge. The model adds the result to the externa
 in quadrature and prints both (`jitter_external_ps`, `jitter_clock_path_ps`) and their terms apart.
 
 Two inputs are not simulated at the corner: the comparator offset sigma (4.59 mV, the largest of
-the 30-sample `comp_quant` runs at tt and ss_cold, times the adder's 4.9), because a mismatch run
+the 30-sample `comp_quant` runs at tt and ss_cold, times the adder's 5.1), because a mismatch run
 cannot be part of a run at one corner, and the external clock's jitter (10 ps rms at the phase 1
 pin), which comes from outside the modulator. Both stand in `signoff/pending` under
 `model-noise-terms`.
