@@ -158,7 +158,10 @@ stay at vcm and the modulator behaves as without the capacitors.
 
 The figures below come from the model only, with the parameters of the model bench at each corner
 in the CI run of 3db1b68 and the amplitude set to 100 mV, run through the model bench's own figure
-code outside the sign-off. No transistor run with the dither has been made.
+code outside the sign-off. The transistor modulator ran with the mode on at tt only, outside CI
+(`doc/notes/dither.md`): `mod_dc` at +0.3 V, `mod_peak` at +-0.424 V and `mod_powerup` met their
+rows, and the dither bit reached every comparison of the `mod_dc` run as the model's sequence has
+it.
 
 | Corner | Largest tone, fine DC sweep, on / off | SNDR at -6 dBFS, on / off | SNDR at -12 dBFS, on / off | SNDR at -40 dBFS, on / off | Overload-free, on / off |
 |---|---|---|---|---|---|
@@ -211,12 +214,37 @@ OTA1 as drawn from the kit's PCells, 6967 um2.
 The plots were made by `doc/plots.py` (`make plots`) from the folder of the CI run of 3db1b68,
 the SNDR against amplitude from the dither runs on its parameters.
 
-## Transistor sine
+## Transistor sine against the model
 
-`make sine` runs the whole transistor modulator at tt on a -6 dBFS sine and records its SNDR in
-`doc/transistor_sine.txt`. An in-band spectrum needs at least 2048 clocks, and a clock costs 12 to
-16 s of one core, so the default of 4112 clocks takes 14 to 18 hours. It has not been run yet, and
-no transistor SNDR stands beside the model's.
+`make sine-match` runs the whole transistor modulator at tt on a -6 dBFS sine at 10 kHz for 664
+clocks (`mod_sine`), then feeds the model the same input samples, taken where each clock's phase 1
+ends, with the model's parameters measured at tt and its noise, ripple and mismatch terms off, as
+for `model_agreement`. Both code streams pass a sinc-cubed decimator by 64, and the outputs whose
+window starts after the first 16 clocks are compared sample by sample. The record is
+`doc/sine_match.txt`. The transistor run was made on commit efd4672 (OTA1 extracted, integrator 1
+from its schematic, no dither capacitors) and took 5057 s of one core. The comparison ran on
+069ff2e, the same circuit.
+
+| Decimated sample (last clock) | Model | Transistors | Difference |
+|---|---|---|---|
+| 205 | 271.092 mV | 270.961 mV | +0.131 mV |
+| 269 | 232.135 mV | 232.202 mV | -0.067 mV |
+| 333 | 56.926 mV | 56.824 mV | +0.102 mV |
+| 397 | -152.158 mV | -152.121 mV | -0.037 mV |
+| 461 | -272.542 mV | -272.534 mV | -0.008 mV |
+| 525 | -233.604 mV | -233.684 mV | +0.079 mV |
+| 589 | -58.369 mV | -58.403 mV | +0.034 mV |
+| 653 | 150.679 mV | 150.584 mV | +0.095 mV |
+
+The largest difference is 0.131 mV (0.022 %FS), 0.079 mV rms, with a mean of +0.041 mV. The
+code streams differ in 154 of the 664 clocks, because the two loops take different paths of the
+same limit cycle. The model against itself with its input moved by 1 uV, which changes only the
+path, differs by 0.016 mV rms, so the gap to the transistors is about five times the floor that
+path alone sets, and is consistent with the model's 0.018 %FS at +0.3 V in `model_agreement`. A
+transistor stream moved by one clock would read 2.4 mV rms, so the alignment of the two streams is
+not in doubt. Eight decimated samples cover 1.04 periods of the input, so the comparison checks the
+model's gain, offset and phase on a sine, not its in-band noise floor. A transistor SNDR still
+needs at least 2048 clocks (`make sine`, 14 to 18 hours of one core) and has not been run.
 
 ## Using the IP
 
