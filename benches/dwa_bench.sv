@@ -173,15 +173,7 @@ module dwa_bench;
 
         // Phase 1 rises
         allowed_select = 3'b000;
-        clocks++;
-        if (rst_n === 1'b1) begin
-            model_code = elements(therm);
-            model_pointer = advance(model_pointer, elements(therm));
-            model_updates = (model_updates + 1) % PERIOD_CLOCKS;
-        end
-        clk = 1'b1;
-        #1;
-        expect_bits("code", 3'(code), 3'(model_code));
+        rise_phase1();
         expect_bits("ready in phase 1", 3'(ready), 3'b000);
         expect_bits("select in phase 1", select, 3'b000);
         expect_dither("in phase 1");
@@ -231,8 +223,8 @@ module dwa_bench;
         expect_dither("at the end of phase 2");
     endtask
 
-    // One short clock with no decision, for the full period of the dither sequence
-    task automatic fast_clock();
+    // Raise phase 1, stepping the model as the logic registers
+    task automatic rise_phase1();
         clocks++;
         if (rst_n === 1'b1) begin
             model_code = elements(therm);
@@ -242,6 +234,11 @@ module dwa_bench;
         clk = 1'b1;
         #1;
         expect_bits("code", 3'(code), 3'(model_code));
+    endtask
+
+    // One short clock with no decision, for the full period of the dither sequence
+    task automatic fast_clock();
+        rise_phase1();
         expect_dither("in phase 1");
         #1 clk = 1'b0;
         model_dither_index = (rst_n === 1'b1) ? model_updates : 0;
