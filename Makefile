@@ -89,7 +89,7 @@ sine: cosim venv merged
 	benches/sine_run.sh $(SINE_RECORD) $(SINE_CYCLES) doc/transistor_sine.txt build/sine
 
 # the whole modulator and the model at tt on the same -6 dBFS sine, decimated and compared, outside
-# CI: 664 clocks take about 2.5 hours of one core
+# CI: 664 clocks take about 1.5 hours of one core
 sine-match: cosim venv merged
 	benches/sine_match.sh doc/sine_match.txt build/sine_match
 

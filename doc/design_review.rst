@@ -300,9 +300,8 @@ Review of the model, logic and layout
 
 The project was reviewed again after the model, the DWA logic and the datasheet landed (commit
 614cf9a). The findings below are MR-1 to MR-6 of that review. MR-3 and MR-5 go beyond the
-specification and are left to the work that follows it (a dither mode, and a transistor sine
-against the model). Their figures name the runs that made them; the rows' figures in CI are in the
-README's results table.
+specification (a dither mode, and a transistor sine against the model). Their figures name the
+runs that made them; the rows' figures in CI are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -347,10 +346,16 @@ README's results table.
      - The loop's own tones cost SNDR at and below the test level (72.9 dB at -12 dBFS at tt) and
        leave an idle tone of -75.0 dBFS near the inner DAC level.
      - Serious
-     - Beyond the specification: a dither mode (an LFSR bit on a small capacitor at the adder),
-       left to the work that follows the specification.
-     - The model's SNDR against amplitude and its DC-sweep tone with the mode on and off, in that
-       later work.
+     - Beyond the specification: a dither mode, pin ``dither_en``. A 16.2 fF cap_cmim on each adder
+       top plate, a sixth of the u capacitor, steps its bottom plate from vcm to refp or refn in
+       phase 1 by one bit of a 15-bit LFSR in the DWA logic (x^15 + x^14 + 1), which is +-100 mV at
+       y; each threshold replica carries a third of that capacitance, so the thresholds stay in
+       place. The model reads the same sequence and the capacitor sizes from the schematic. The
+       mode stays off by default, because with it the model's overload-free level falls to
+       about -12 dBFS (doc/notes/dither-overload.md, ``dither-default`` in ``signoff/pending``).
+     - ``dither_tone`` (project row, the largest tone over the fine DC sweep with the mode on at
+       most -85 dBFS at every corner), the model bench's SNDR from -40 to -3 dBFS with the mode on
+       and off, ``dither_seed`` (reset test), ``dwa_bench`` and its planted wrong tap.
    * - MR-4
      - The model's clock jitter was an assumed 10 ps of external clock, and the clock buffers'
        own jitter was not simulated.
@@ -366,10 +371,11 @@ README's results table.
    * - MR-5
      - No transistor run checks the model on a sine: ``model_agreement`` compares mean codes at DC.
      - Minor
-     - Beyond the specification: the transistor modulator and the model on the same -6 dBFS sine,
-       their decimated outputs compared sample by sample outside CI, left to the work that follows
-       the specification.
-     - A make target of that later work, recorded in the datasheet.
+     - Beyond the specification: ``make sine-match`` runs the transistor modulator at tt on a
+       -6 dBFS sine for 664 clocks and the model on the same input samples with its noise terms
+       off, and compares both after a sinc-cubed decimator by 64. On commit efd4672 the eight
+       decimated samples differed by at most 0.131 mV (0.079 mV rms) on a 272 mV peak.
+     - ``doc/sine_match.txt`` and the datasheet, outside CI; ``tests/test_sine_match.py``.
    * - MR-6
      - ``model/benchlink.py`` imported the bench script ``benches/mod_post.py`` for full scale and
        integrator gain, so the product model depended on a post script.

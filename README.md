@@ -66,16 +66,19 @@ quantization noise.
 ## Results
 
 All figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-25, commit
-3db1b68, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS) and on
-`signoff/vindsm.toml` (SIGNOFF PASS: every row is met and every planted fault caught). Only
-SIGNOFF PASS is signed off. `signoff/pending` still holds two items of the project's own (the
-model's two inputs from outside a corner's run, and the CI time). `doc/datasheet.md` gives the same
+1bb99b8, which ran `signoff run` on `signoff/ota1.toml` (SIGNOFF PASS), on
+`signoff/int1_array.toml` (SIGNOFF PASS) and on `signoff/vindsm.toml` (SIGNOFF FAIL: every row
+but `comparator_offset_high` is met, and every planted fault was caught). Only SIGNOFF PASS is
+signed off. `comparator_offset_high` read 5.18 mV against its 5 mV and now stands in
+`signoff/pending`, so the modulator's sign-off reads SIGNOFF OPEN until it is met. The pending list
+also holds three items of the project's own (the model's two inputs from outside a corner's run,
+the CI time and the dither mode's default). `doc/datasheet.md` gives the same
 figures for a designer who integrates the IP.
 
-Source: "extracted" means OTA1 as drawn (`layout/ota1.py`), extracted by the sign-off with its
-wiring capacitance, its parallel fingers merged and its tied dummies dropped by
-`layout/merge_extracted.py`, and every other block from its schematic; every bench that holds OTA1
-runs it so (the run folders' `cells.spice` carry the extracted subcircuit). The kit's device model
+Source: "extracted" means OTA1 and integrator 1's capacitor array as drawn (`layout/ota1.py`,
+`layout/int1_array.py`), extracted by the sign-off with their wiring capacitance, their parallel
+fingers merged and their tied dummies dropped by `layout/merge_extracted.py`, and every other block
+from its schematic; every bench that holds them runs them so (the run folders' `cells.spice` carry the extracted subcircuit). The kit's device model
 gives a finger simulated as a device of its own more gate capacitance than the same finger inside
 a multi-finger device, so Magic's netlist, one device a finger, settled OTA1 about 14% slower than
 the merged one (`doc/notes/ci-run-time.md`). The sign-off's own table words
@@ -94,69 +97,74 @@ over the corners, inputs or samples that the row runs, and the next column names
 | ota2_phase_margin | >= 60 deg | 77.2 deg | schematic, worse of both phase networks | ss_cold | met |
 | ota2_cm_phase_margin | >= 45 deg | 81.0 deg | schematic | ss_hot | met |
 | bias_startup | <= 10 us | 4.26 us | extracted (OTA branches as load) | ss_cold | met |
-| dc_tracking | <= 0.5 %FS | 0.186 %FS | extracted, whole modulator | ff_cold, vin = -0.3 V | met |
-| int1_swing | <= 0.4 V | 0.290 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.11 V margin |
-| int2_swing | <= 0.4 V | 0.244 V | extracted, whole modulator | tt, vin = -0.21 V | met |
-| peak_tracking | <= 0.5 %FS | 0.163 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
-| power | <= 0.6 mW | 0.296 mW | extracted, whole modulator | tt, vin = 0 | met |
-| sndr | >= 78 dB | 79.28 dB | model | ff_cold | met, 1.28 dB margin |
-| overload_free | >= -3 dBFS | -1.2 dBFS | model, thresholds moved 3 sigma both ways | ff_cold | met |
-| sndr_ripple (stretch) | >= 74 dB | 79.11 dB | model, 20 mV at 10 kHz | ff_cold | printed, met |
-| model_agreement | <= 0.5 %FS | 0.032 %FS | model against the whole modulator at +0.3 V, OTA1 extracted | ff_cold | met |
-| dwa_bench | 0 failures | 0 | logic bench in Icarus, 36,586 checks | | met |
+| dc_tracking | <= 0.5 %FS | 0.196 %FS | extracted, whole modulator | ff_cold, vin = -0.3 V | met |
+| int1_swing | <= 0.4 V | 0.301 V | extracted, whole modulator | tt, vin = -0.21 V | met, 0.099 V margin |
+| int2_swing | <= 0.4 V | 0.256 V | extracted, whole modulator | tt, vin = -0.21 V | met |
+| peak_tracking | <= 0.5 %FS | 0.173 %FS | extracted, whole modulator | tt, vin = -0.424 V | met |
+| power | <= 0.6 mW | 0.299 mW | extracted, whole modulator | tt, vin = 0 | met |
+| sndr | >= 78 dB | 78.87 dB | model | ff_cold | met, 0.87 dB margin |
+| overload_free | >= -3 dBFS | -1.2 dBFS | model, thresholds moved 3 sigma both ways | ss_hot, ff_cold | met |
+| sndr_ripple (stretch) | >= 74 dB | 79.35 dB | model, 20 mV at 10 kHz | ss_hot | printed, met |
+| model_agreement | <= 0.5 %FS | 0.018 %FS | model against the whole modulator at +0.3 V, both drawn blocks extracted | ff_cold | met |
+| dwa_bench | 0 failures | 0 | logic bench in Icarus, 144,798 checks over 35,892 clocks, the dither outputs included | | met |
 | dwa_reset | 0 unknown outputs | 0 | Icarus reset test, 504 output bits | | met |
-| dwa_setup_slack | >= 0 ns | 0.381 ns | routed logic, 5% derate | slow Liberty | met |
-| dwa_hold_slack | >= 0 ns | 0.109 ns | routed logic, 5% derate | fast Liberty | met |
+| dwa_setup_slack | >= 0 ns | 0.408 ns | routed logic, 5% derate | slow Liberty | met |
+| dwa_hold_slack | >= 0 ns | 0.081 ns | routed logic, 5% derate | fast Liberty | met |
 | dwa_route | 0 violations | 0 | routed logic | | met |
 
-The model's `sndr` by corner is 79.29 dB (tt), 81.91 dB (ss_cold), 80.07 dB (ss_hot) and
-79.28 dB (ff_cold). Its lowest SNDR over the 16 capacitor-mismatch draws is 79.35, 81.58, 79.52 and
-78.57 dB, so every draw clears the row; at ss_hot the lowest draw read 77.84 dB in the CI of
-614cf9a, before the comparator testbench's ladder taps were started at their levels (review
-finding MR-2). `model_agreement` compares the model and the whole modulator at +0.3 V: the model
-reads 0.299472, 0.299393, 0.299493 and 0.299548 V against 0.299363, 0.299298, 0.299416 and
-0.299354 V from the transistors at tt, ss_cold, ss_hot and ff_cold (+0.018, +0.016, +0.013 and
-+0.032 %FS). Outside CI, `make plots` on this run's folder compared the model's loop estimate at
-each of the 20 `mod_dc` points with the transistor modulator's, and found at most 0.031 %FS between
-them (ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no
-violation, LVS with 73 devices and 16 ports matched, 510.5 fF and 8 resistors of extracted wiring,
-6967 um2, and the locked DC-gain row at 61.8 dB (ss_hot, extracted).
+The model's `sndr` by corner is 80.18 dB (tt), 81.13 dB (ss_cold), 79.87 dB (ss_hot) and
+78.87 dB (ff_cold). Its lowest SNDR over the 16 capacitor-mismatch draws is 79.30, 81.34, 79.10 and
+79.17 dB, so every draw clears the row. At ff_cold the sndr row fell from 79.28 dB in the CI of
+3db1b68, because the adder's division of y at the comparators grew from 4.9 to 5.1 with the dither
+capacitors and integrator 1's transfer is now measured on its drawn array (HD3 -80.9 dBc at
+ff_cold). `model_agreement` compares the model and the whole modulator at +0.3 V: the model reads
+0.299470, 0.299421, 0.299508 and 0.299514 V against 0.299391, 0.299321, 0.299433 and 0.299408 V
+from the transistors at tt, ss_cold, ss_hot and ff_cold (+0.013, +0.017, +0.013 and +0.018 %FS).
+Outside CI, `make plots` on this run's folder compared the model's loop estimate at each of the 20
+`mod_dc` points with the transistor modulator's, and found at most 0.016 %FS between them
+(ff_cold, 0.3 V). The drawn OTA1's own sign-off (`signoff/ota1.toml`, same run): DRC with no
+violation, LVS matched, 6967 um2, and the locked DC-gain row at 61.8 dB (ss_hot, extracted). The
+drawn array's own sign-off (`signoff/int1_array.toml`, same run): DRC with no violation, LVS
+matched, 17407 um2, and `int1_transfer_error` at +0.037 %FS (ff_cold, 0.4 V) against +-0.5 %FS.
 
-The three planted faults of the modulator were caught in the same run: the bias without its
-start-up pull-down gave no start-up figure at ss_cold, the DWA pointer that wraps modulo 4 gave
-4201 bench failures, and integrator 1's sampling units drawn 10 um square gave a model SNDR of
-62.9 to 64.0 dB. The layout fault of OTA1 was caught by LVS.
+The four planted faults of the modulator were caught in the same run: the bias without its
+start-up pull-down gave no start-up figure at ss_cold, the DWA pointer that wraps modulo 4 and the
+dither LFSR with its second tap on bit 12 each gave bench failures, and integrator 1's sampling
+units drawn 10 um square failed the model's sndr row. The layout faults of OTA1 (a resistor link
+swapped) and of the array (DAC element 0's p and n plates crossed) were caught by LVS.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Source | Worst at | Status |
 |---|---|---|---|---|---|
-| ota1_noise | <= 1.2e-10 V2 | 8.08e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
-| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.166 %FS | extracted, 30 fixed-seed samples, 8 measured clocks | tt | met |
+| ota1_noise | <= 1.2e-10 V2 | 8.47e-11 V2 | extracted, an estimate from .noise | ss_hot | met |
+| int1_offset | mean and 3 sigma within +-0.5 %FS | -0.154 %FS | extracted, 30 fixed-seed samples, 8 measured clocks | tt | met |
 | ota1_dc_gain_hot_bcs | >= 55 dB | 58.2 dB | extracted | ss, 1.08 V, 105 C, bcs | met |
-| ota1_settling_hot_bcs | <= 70 ns | 38.9 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
+| ota1_settling_hot_bcs | <= 70 ns | 38.6 ns | extracted | ss, 1.08 V, 105 C, bcs | met |
 | bias_startup_hot_bcs | <= 10 us | 2.27 us | extracted (OTA branches as load) | ss, 1.08 V, 105 C, bcs | met |
-| ota1_settling_cold_wcs | <= 70 ns | 60.9 ns | extracted | ss, 1.08 V, -40 C, wcs | met |
+| ota1_settling_cold_wcs | <= 70 ns | 59.9 ns | extracted | ss, 1.08 V, -40 C, wcs | met |
 | bias_startup_cold_wcs | <= 10 us | 4.41 us | extracted (OTA branches as load) | ss, 1.08 V, -40 C, wcs | met |
 | powerup_clocks | <= 20 clocks | 1 | extracted, whole modulator | tt and ss_cold | met |
 | dac_code_agreement | 0 clocks | 0 | extracted, whole modulator, 20 runs | all | met |
 | ramp_dac_agreement | 0 clocks | 0 | extracted, whole modulator on a -0.45 to +0.45 V ramp, 62 clocks | tt | met |
-| ramp_tracking | <= 0.5 %FS | 0.242 %FS | extracted, whole modulator on the ramp | tt | met |
+| ramp_tracking | <= 0.5 %FS | 0.241 %FS | extracted, whole modulator on the ramp | tt | met |
 | comparator_decision | <= 3 ns at 1 mV | 2.12 ns | schematic, inside the quantizer | ss_hot | met |
-| comparator_hysteresis | <= 0.25 mV | 0.041 mV | schematic, inside the quantizer, each threshold after a low and after a high decision | ss_hot | met |
-| comparator_offset | sigma <= 5 mV | 4.59 mV | schematic, inside the quantizer, 30 fixed-seed samples | ss_cold, middle comparator | met |
-| comparator_offset_low | sigma <= 5 mV | 3.74 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
-| comparator_offset_high | sigma <= 5 mV | 3.73 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
+| comparator_hysteresis | <= 0.25 mV | 0.040 mV | schematic, inside the quantizer, each threshold after a low and after a high decision | ss_cold | met |
+| comparator_offset | sigma <= 5 mV | 4.23 mV | schematic, inside the quantizer, 30 fixed-seed samples | ss_cold, middle comparator | met |
+| comparator_offset_low | sigma <= 5 mV | 4.42 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | met |
+| comparator_offset_high | sigma <= 5 mV | 5.18 mV | schematic, inside the quantizer, 30 fixed-seed samples | tt | missed, pending |
 | clock_edges | <= 0.5 ns | 0.433 ns | schematic | ss_hot | met |
 | clock_gap | >= 2 ns | 3.45 ns | schematic | ss_hot | met |
 | dac_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
 | chopper_overlap | <= 0 ns | 0 ns | schematic | all corners | met |
 | chopper_period | 390.5 to 390.75 ns | 390.625 ns | schematic | all corners | met |
 | chopper_delay | <= 2.5 ns | 1.53 ns | schematic | ss_hot | met |
-| quantizer_low_threshold | -0.45 to -0.35 V | -0.4124 to -0.3853 V | schematic, inside the quantizer | ff_cold, ss_cold | met |
+| quantizer_low_threshold | -0.45 to -0.35 V | -0.4115 to -0.3938 V | schematic, inside the quantizer | ff_cold, ss_cold | met |
 | quantizer_mid_threshold | -0.02 to 0.02 V | -0.00004 V | schematic, inside the quantizer | tt | met |
-| quantizer_high_threshold | 0.35 to 0.45 V | 0.3854 to 0.4124 V | schematic, inside the quantizer | ss_cold, ff_cold | met |
-| quantizer_top_plate | >= -0.1 V | -0.027 V | schematic, inside the quantizer | ff_cold | met |
+| quantizer_high_threshold | 0.35 to 0.45 V | 0.3940 to 0.4116 V | schematic, inside the quantizer | ss_cold, ff_cold | met |
+| quantizer_top_plate | >= -0.1 V | -0.011 V | schematic, inside the quantizer | ff_cold | met |
+| dither_tone | <= -85 dBFS | -88.5 dBFS | model, dither mode on, 1201 DC levels over +-0.3 V | ff_cold | met |
+| dither_seed | 0 bits | 0 | Icarus reset test, 80 dither bits after two releases of reset | | met |
 
 The comparator rows run the three comparators inside the quantizer with the clock generator's
 phases (`comp_quant`, review finding FC-6); outside it, with the bottom-plate switches held on, the
@@ -168,8 +176,8 @@ not from the comparator (`doc/notes/comparator-hysteresis-tap-start.md`). The 0.
 corners is the resolution of the middle comparator's first bracket.
 
 `int1_swing` has at least the 10% margin that review finding FC-5 asked for (0.36 V) at every
-corner: the largest x1 over the five levels is 0.290 V (tt), 0.237 V (ss_cold), 0.274 V (ff_cold)
-and 0.258 V (ss_hot), taken over 64 measured clocks a level (`doc/notes/modulator-run-time.md` on
+corner: the largest x1 over the five levels is 0.301 V (tt), 0.240 V (ss_cold), 0.275 V (ff_cold)
+and 0.262 V (ss_hot), taken over 64 measured clocks a level (`doc/notes/modulator-run-time.md` on
 what the shorter window gives up; the CI run of commit ef4855f, over 128 clocks, gave 0.290 V at tt).
 `doc/notes/integrator1-kick.md` gives the levels between the five. Beyond the four corners of CI,
 `doc/notes/crossings.md` records each block's shortest bench at three crossings of the supply,
@@ -193,7 +201,11 @@ make test    # what CI runs: unit tests, then the sign-off of the drawn blocks a
 `make picture` redraws `doc/ota1_layout.png` and `doc/int1_array_layout.png` from the GDS, and `make plots` redraws the datasheet's
 plots from the last sign-off run (it installs matplotlib from `requirements-plots.txt`, which CI
 does not need). `make sine` runs the transistor modulator on a -6 dBFS sine for 4112 clocks, 14 to
-18 hours of one core, and records its SNDR in `doc/transistor_sine.txt`.
+18 hours of one core, and records its SNDR in `doc/transistor_sine.txt`. `make sine-match` runs the
+transistor modulator at tt on a -6 dBFS sine for 664 clocks (about 1.5 hours of one core), feeds
+the model the same input samples with its noise terms off, and compares both after a sinc-cubed
+decimator by 64 in `doc/sine_match.txt`. Set `SINE_MATCH_TABLE` to the `modulator.txt` of an
+earlier `mod_sine` run to compare without running the transistors again.
 
 `make sim VIN=-0.21` picks another DC input. `make tables` regenerates the gm/ID and on-resistance
 tables in `sizing/tables/`.
@@ -239,7 +251,7 @@ give, not the output of a bench run.
 The sign-off's `model` bench (`benches/model_bench.py`, a command bench on the extracted OTA1 and
 integrator 1's array) runs these decks at its corner through the corner's models and netlists,
 builds the parameters, writes them to `parameters.json` in its run folder for the datasheet's
-plots, and prints the figures. Its four runs took 1,394 CPU s in the CI of 3db1b68, about 350 s a corner. Before OTA1's
+plots, and prints the figures. Its four runs took 1,585 CPU s in the CI of 1bb99b8, about 400 s a corner. Before OTA1's
 fingers were merged it took 505 CPU s at tt (`signoff sim signoff/vindsm.toml model --corner tt`,
 commit 933ad29, outside CI on 2026-12-25), almost all of it in the block runs:
 
@@ -325,7 +337,7 @@ of the static terms (`model_passives`, both gain runs, `ota1_settle`, `comp_quan
 ripple and the DAC mismatch draw off, since the transistor run has none of them. It then runs
 `mod_dc` with the DWA logic in d_cosim, so you must build the logic with `make cosim` first. Both
 DC values come from the loop equation over 12 + 64 clocks (`model/estimate.py`). Its four runs
-took 3,874 CPU s in the CI of 3db1b68, about 970 s a corner.
+took 3,821 CPU s in the CI of 1bb99b8, about 955 s a corner.
 
 | Figure | Definition |
 |---|---|
@@ -404,16 +416,20 @@ converts: from that clock on every integrator 1 step agrees with the registered 
 and both integrators stay inside +-0.4 V, and the mean of the next 32 codes lies within 2% of full
 scale of the input. The run is about 112 clocks.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) passed in 81 minutes (4903 s) on
-commit 3db1b68, on 2026-12-25: under the 100 minutes that this project allows itself of the 120
-that CI may take, but over the 60 it should stay under and far over the 30 it aims at. The
-modulator's spec check took 4211 s and its faults check 630 s. From the run folders (start and end
-of each run, eight at a time) the spec check took about 33,300 CPU s: the 20 `mod_dc` runs of 78
-clocks 15,029 s, `comp_quant` 4,755 s over 64 runs, the four `model_match` runs 3,874 s, the two
-`mod_powerup` runs 2,227 s, `bias_startup` 1,867 s over 6 runs, the four `model` runs 1,394 s and
-the two `mod_peak` runs 1,373 s. A whole-modulator clock costs 9.0 to 10.5 CPU s with the
-chopper-stabilised OTA1 from its merged extraction and XSPICE's trtol of 1
-(`doc/notes/modulator-timestep-trtol.md`). `doc/notes/ci-run-time.md` records the attempts to
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) ran 81 minutes (4876 s) on commit
+1bb99b8, on 2026-12-25, and failed on `comparator_offset_high` alone (81 minutes and a pass on
+3db1b68 before it): under the 100 minutes that this project allows itself of the 120 that CI may
+take, but over the 60 it should stay under and far over the 30 it aims at. The drawn array's
+sign-off took 97 s of spec check. The modulator's spec check took 3957 s and its faults check
+758 s. From the run folders (start and end of each run, eight at a time) the spec check took about
+31,200 CPU s: the 20 `mod_dc` runs of 78 clocks 13,815 s, `comp_quant` 4,129 s over 64 runs, the
+four `model_match` runs 3,821 s, the two `mod_powerup` runs 2,186 s, `bias_startup` 1,605 s over
+6 runs, the four `model` runs 1,585 s and the two `mod_peak` runs 1,390 s. The dither capacitors
+and their switches (16 MOS) and integrator 1's array from its merged extraction did not slow the
+whole-modulator runs against the CI of 3db1b68: `mod_dc` took 8% less, `mod_powerup` 2% less and
+`mod_peak` 1% more. A whole-modulator clock costs
+9.0 to 10.5 CPU s with the chopper-stabilised OTA1 from its merged extraction and XSPICE's trtol
+of 1 (`doc/notes/modulator-timestep-trtol.md`). `doc/notes/ci-run-time.md` records the attempts to
 shorten CI, the before-and-after figures of each, and why the item stays open, and
 `doc/notes/modulator-run-time.md` why the decks run 12 + 64 clocks.
 

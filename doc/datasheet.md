@@ -68,51 +68,64 @@ with the output v at -0.6, -0.2, +0.2 or +0.6 V and thresholds at -0.4, 0 and +0
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit 3db1b68 (2026-12-25), which ran
-`signoff run` on both configurations and ended SIGNOFF PASS for each. "Extracted" means OTA1 as
-drawn and extracted, its parallel fingers merged, with every other block from its schematic.
-"Schematic" means a bench without OTA1. "Model" means the behavioural model of `model/` with each
-parameter from a block simulation at the same corner, the blocks again with OTA1 extracted. Each
+Every figure below comes from the clean-clone CI run of commit 1bb99b8 (2026-12-25), which ran
+`signoff run` on the three configurations. The two drawn blocks ended SIGNOFF PASS. The modulator
+met every row but the upper comparator's offset sigma (5.18 mV against 5 mV, see below), which
+stands in `signoff/pending`. "Extracted" means OTA1 and integrator 1's capacitor array as drawn
+and extracted, their parallel fingers merged, with every other block from its schematic.
+"Schematic" means a bench without the drawn blocks. "Model" means the behavioural model of
+`model/` with each parameter from a block simulation at the same corner, the blocks again with
+the drawn blocks extracted. Each
 figure is the worst over the corners, inputs or samples of its row.
 
 | Quantity | Limit | Figure | Source | Worst at |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 20 kHz | >= 78 dB | 79.28 dB | model | ff_cold |
-| Overload-free input, thresholds moved 3 sigma | >= -3 dBFS | -1.2 dBFS | model | ff_cold |
-| SNDR with 20 mV of 10 kHz supply ripple | >= 74 dB (goal) | 79.11 dB | model | ff_cold |
-| Model mean code against the transistors at +0.3 V | <= 0.5 %FS | 0.032 %FS | model and extracted | ff_cold |
-| DC tracking, mean code minus input, up to -6 dBFS | <= 0.5 %FS | 0.186 %FS | extracted | ff_cold, -0.3 V |
-| DC tracking at -3 dBFS | <= 0.5 %FS | 0.163 %FS | extracted | tt, -0.424 V |
-| Integrator 1 swing, DC up to -6 dBFS | <= 0.4 V | 0.290 V | extracted | tt, -0.21 V |
-| Integrator 2 swing, DC up to -6 dBFS | <= 0.4 V | 0.244 V | extracted | tt, -0.21 V |
+| SNDR at -6 dBFS, 20 kHz | >= 78 dB | 78.87 dB | model | ff_cold |
+| Overload-free input, thresholds moved 3 sigma | >= -3 dBFS | -1.2 dBFS | model | ss_hot, ff_cold |
+| SNDR with 20 mV of 10 kHz supply ripple | >= 74 dB (goal) | 79.35 dB | model | ss_hot |
+| Model mean code against the transistors at +0.3 V | <= 0.5 %FS | 0.018 %FS | model and extracted | ff_cold |
+| DC tracking, mean code minus input, up to -6 dBFS | <= 0.5 %FS | 0.196 %FS | extracted | ff_cold, -0.3 V |
+| DC tracking at -3 dBFS | <= 0.5 %FS | 0.173 %FS | extracted | tt, -0.424 V |
+| Integrator 1 swing, DC up to -6 dBFS | <= 0.4 V | 0.301 V | extracted | tt, -0.21 V |
+| Integrator 2 swing, DC up to -6 dBFS | <= 0.4 V | 0.256 V | extracted | tt, -0.21 V |
 | Untrimmed input offset, mean and 3 sigma | within +-0.5 %FS | see below | extracted, 30 samples | tt |
-| Power, supply and references | <= 0.6 mW | 0.296 mW | extracted | tt |
+| Power, supply and references | <= 0.6 mW | 0.299 mW | extracted | tt |
 | Clocks to convert after power-up | <= 20 | 1 | extracted | tt and ss_cold |
 | OTA1 settling to 0.1% of a full reference step | <= 70 ns | 55.2 ns | extracted | ss_hot |
 | OTA1 phase margin | >= 60 deg | 87.8 deg | extracted | ff_cold |
 | OTA1 DC gain over +-0.4 V | >= 55 dB | 61.8 dB | extracted | ss_hot |
 | OTA1 differential PSRR at 10 kHz | >= 50 dB | 74.2 dB | extracted, 30 samples | tt |
-| OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 8.08e-11 V2 | extracted | ss_hot |
-| Comparator offset sigma inside the quantizer | <= 5 mV | 4.59 mV | schematic, 30 samples | ss_cold, middle comparator |
+| OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 8.47e-11 V2 | extracted | ss_hot |
+| Comparator offset sigma inside the quantizer, middle comparator | <= 5 mV | 4.23 mV | schematic, 30 samples | ss_cold |
+| Comparator offset sigma inside the quantizer, lower and upper comparators | <= 5 mV | 4.42 and 5.18 mV (missed) | schematic, 30 samples | tt |
 | Comparator decision at 1 mV inside the quantizer | <= 3 ns | 2.12 ns | schematic | ss_hot |
-| Comparator hysteresis inside the quantizer | <= 0.25 mV | 0.041 mV | schematic | ss_hot |
+| Comparator hysteresis inside the quantizer | <= 0.25 mV | 0.040 mV | schematic | ss_cold |
 | Bias start-up | <= 10 us | 4.26 us | extracted | ss_cold |
-| DWA logic, slow corner setup slack with 5% derate | >= 0 ns | 0.381 ns | routed logic | slow Liberty |
-| DWA logic, fast corner hold slack with 5% derate | >= 0 ns | 0.109 ns | routed logic | fast Liberty |
+| DWA logic, slow corner setup slack with 5% derate | >= 0 ns | 0.408 ns | routed logic | slow Liberty |
+| DWA logic, fast corner hold slack with 5% derate | >= 0 ns | 0.081 ns | routed logic | fast Liberty |
+| Integrator 1 transfer error, -0.4 to +0.4 V | within +-0.5 %FS | +0.037 %FS | extracted array | ff_cold, 0.4 V |
+| Largest idle tone over the DC sweep, dither mode on | <= -85 dBFS | -88.5 dBFS | model | ff_cold |
 
-The model's SNDR by corner is 79.29 dB (tt), 81.91 dB (ss_cold), 80.07 dB (ss_hot) and 79.28 dB
+The model's SNDR by corner is 80.18 dB (tt), 81.13 dB (ss_cold), 79.87 dB (ss_hot) and 78.87 dB
 (ff_cold). Over 16 fixed draws of DAC unit and adder capacitor mismatch at the kit's sigma the
-SNDR spreads by 0.27 to 0.46 dB (one sigma), and its lowest draw is 78.57 dB at ff_cold, so every
+SNDR spreads by 0.34 to 0.42 dB (one sigma), and its lowest draw is 79.10 dB at ss_hot, so every
 draw clears 78 dB. The model's mean code agrees with the whole transistor modulator at +0.3 V
-within 0.013 to 0.032 %FS at the four corners, the model always slightly higher.
+within 0.013 to 0.018 %FS at the four corners, the model always slightly higher.
+
+The upper comparator's offset sigma read 3.73 mV in the CI of 3db1b68 and 5.18 mV in this one,
+with the comparator unchanged. The sixteen dither devices and six capacitors entered the quantizer
+ahead of the comparators, so every comparator now takes other draws of the same fixed seeds, and
+the lower comparator moved from 3.74 to 4.42 mV and the middle one from 4.59 to 4.23 mV. The
+comparator's own sigma sits near 4.3 mV, too close to the 5 mV limit for a 30-sample estimate to
+pass with every draw, and the comparator needs more matching area (`doc/notes/comparator-offset-margin.md`).
 
 ## Untrimmed offset
 
 Integrator 1's input offset over 30 fixed-seed mismatch samples at tt is reported untrimmed, mean
-and 3 sigma, by the row `int1_offset`: -0.166 %FS at its worst, against the +-0.5 %FS that the DC
+and 3 sigma, by the row `int1_offset`: -0.154 %FS at its worst, against the +-0.5 %FS that the DC
 tracking allows. Chopping OTA1 at fs/2 removes the OTA's own offset, and what is left comes from
-charge injection and the switches. Without mismatch, integrator 1's error at zero input is -0.73 mV
-(-0.12 %FS) at tt in the model bench's `int1_transfer` fit, and the DC tracking figures above carry
+charge injection and the switches. Without mismatch, integrator 1's error at zero input is -0.74 mV
+(-0.12 %FS) at tt in the model bench's `int1_transfer` run, and the DC tracking figures above carry
 it.
 
 ## Noise budget
@@ -120,20 +133,20 @@ it.
 The model gives each term's in-band power with that term alone on, less the ideal loop's. Small
 terms sit at the resolution of about 3e-11 V2 that the ideal loop's own third harmonic sets, and can
 read negative; a negative figure below is printed as under that resolution. The figures come from
-the `model` bench of the CI run of 3db1b68, and the worst corner of the sndr row is ff_cold.
+the `model` bench of the CI run of 1bb99b8, and the worst corner of the sndr row is ff_cold.
 
 | Term | Plan (V2) | Model, tt (V2) | Model, ss_hot (V2) | Model, ff_cold (V2) |
 |---|---|---|---|---|
 | Quantization (ideal loop, harmonic included) | 0.6e-10 | 1.44e-10 | 1.46e-10 | 1.44e-10 |
 | kT/C of integrator 1 | 1.3e-10 (1.6e-10 hot) | 1.44e-10 | 1.51e-10 | 1.07e-10 |
-| OTA1 noise, chopped flicker and sampled white | 1.2e-10 | 0.61e-10 | 0.76e-10 | 0.68e-10 |
-| Integrator 1 distortion | 0.6e-10 | 0.43e-10 | 0.11e-10 | 1.11e-10 |
-| Comparator thresholds and hysteresis | part of 0.4e-10 | 0.83e-10 | 0.54e-10 | 0.92e-10 |
+| OTA1 noise, chopped flicker and sampled white | 1.2e-10 | 0.72e-10 | 0.81e-10 | 0.60e-10 |
+| Integrator 1 distortion | 0.6e-10 | 0.28e-10 | 0.06e-10 | 0.76e-10 |
+| Comparator thresholds and hysteresis | part of 0.4e-10 | 0.77e-10 | 0.66e-10 | 0.85e-10 |
 | Finite gain of both integrators | part of 0.4e-10 | 0.10e-10 | 0.01e-10 | 0.09e-10 |
 | DAC mismatch after DWA | part of 0.4e-10 | 0.08e-10 | 0.07e-10 | 0.07e-10 |
 | Clock jitter, external 10 ps | part of 0.4e-10 | under resolution | under resolution | under resolution |
 | Clock jitter, clock path | | under resolution (0.08 ps) | under resolution (0.41 ps) | under resolution (0.05 ps) |
-| Supply ripple, 20 mV at 10 kHz (stretch row only) | | 0.15e-10 | under resolution | 0.15e-10 |
+| Supply ripple, 20 mV at 10 kHz (stretch row only) | | 0.14e-10 | 0.40e-10 | under resolution |
 | Settling, reference drop, input error | part of 0.4e-10 | under 0.2e-10 each | under 0.2e-10 each | under 0.2e-10 each |
 
 The ideal loop is not free of distortion: at -6 dBFS its quantization error carries a third
@@ -156,26 +169,26 @@ loop's idle tones and the input-correlated error that costs SNDR near -10 dBFS. 
 from the sizes of XCDP and XCDN in `design/quantizer.sp`. With `dither_en` low, both bottom plates
 stay at vcm and the modulator behaves as without the capacitors.
 
-The figures below come from the model only, with the parameters of the model bench at each corner
-in the CI run of 3db1b68 and the amplitude set to 100 mV, run through the model bench's own figure
-code outside the sign-off. The transistor modulator ran with the mode on at tt only, outside CI
+The figures below come from the model bench of the CI run of 1bb99b8, which runs the model in both
+modes at each corner on that corner's parameters (model only, amplitude 100 mV at y from the
+schematic's capacitor sizes). The transistor modulator ran with the mode on at tt only, outside CI
 (`doc/notes/dither.md`): `mod_dc` at +0.3 V, `mod_peak` at +-0.424 V and `mod_powerup` met their
 rows, and the dither bit reached every comparison of the `mod_dc` run as the model's sequence has
 it.
 
 | Corner | Largest tone, fine DC sweep, on / off | SNDR at -6 dBFS, on / off | SNDR at -12 dBFS, on / off | SNDR at -40 dBFS, on / off | Overload-free, on / off |
 |---|---|---|---|---|---|
-| tt | -88.2 / -75.0 dBFS | 81.85 / 79.29 dB | 75.68 / 73.22 dB | 47.44 / 49.09 dB | -12.4 / -1.1 dBFS |
-| ss_cold | -90.0 / -77.0 dBFS | 82.17 / 81.91 dB | 75.79 / 73.55 dB | 48.35 / 49.51 dB | -9.5 / -0.9 dBFS |
-| ss_hot | -89.3 / -76.7 dBFS | 80.97 / 80.07 dB | 75.44 / 72.94 dB | 46.85 / 48.59 dB | -11.4 / -1.0 dBFS |
-| ff_cold | -88.5 / -74.8 dBFS | 81.44 / 79.28 dB | 76.08 / 73.40 dB | 47.31 / 50.07 dB | -11.4 / -1.2 dBFS |
+| tt | -89.1 / -75.4 dBFS | 80.52 / 80.18 dB | 75.87 / 73.46 dB | 47.49 / 48.92 dB | -12.1 / -1.1 dBFS |
+| ss_cold | -89.6 / -77.0 dBFS | 82.08 / 81.13 dB | 76.35 / 73.39 dB | 48.02 / 49.44 dB | -11.0 / -1.0 dBFS |
+| ss_hot | -89.5 / -76.3 dBFS | 81.05 / 79.87 dB | 74.88 / 72.89 dB | 46.83 / 48.65 dB | -11.9 / -1.2 dBFS |
+| ff_cold | -88.5 / -74.9 dBFS | 81.72 / 78.87 dB | 76.02 / 73.47 dB | 47.61 / 49.78 dB | -12.1 / -1.2 dBFS |
 
-The dither lowers the largest idle tone by about 13 dB and fills the dip near -11 dBFS, where it
-gains 5.7 to 6.8 dB of SNDR. Below -14 dBFS it costs 0.6 to 2.8 dB (1.2 to 2.8 dB at -40 dBFS),
-and 1.4 to 2.0 dB at -3 dBFS. It also widens y. The model's overload-free level, which counts y
-beyond the outer threshold plus half a step, falls to between -12.4 and -9.5 dBFS, below the
--3 dBFS of the specification. The loop itself stays stable up to -3 dBFS (83.6 dB at tt), but
-integrator 1's largest swing over the DC sweep grows from 0.20 V to 0.30 V.
+The dither lowers the largest idle tone by 11 to 14 dB and fills the dip near -11 dBFS, where it
+gains 5.9 to 6.5 dB of SNDR. It costs 1.4 to 2.2 dB at -40 dBFS and 1.5 to 2.6 dB at -3 dBFS. It
+also widens y. The model's overload-free level, which counts y beyond the outer threshold plus half
+a step, falls to between -12.1 and -11.0 dBFS, below the -3 dBFS of the specification, and
+integrator 1's largest swing over the DC sweep grows from 0.20 V to 0.30 V. With the mode on, keep
+the input below -12 dBFS.
 
 The mode is off by default (`DEFAULT_MODE` in `model/dither.py`), and the rows sndr,
 overload_free and sndr_ripple are judged in the default mode. The row `dither_tone` bounds the
@@ -194,9 +207,8 @@ SNDR in 20 kHz against input amplitude from -40 to -3 dBFS in 1 dB steps, from t
 table at each corner, with the dither mode on and off, the -6 dBFS test level and each mode's
 overload-free level at its worst corner. Without the dither the curve is not smooth above -15 dBFS:
 the 2-bit quantizer's own error carries harmonics whose level depends on the amplitude, and at
--11 dBFS the SNDR dips to 69.9 dB at tt. With the dither the dip is gone, and the curve runs
-1 to 2 dB lower at small amplitudes. This plot was made from
-the dither runs described above (parameters of the CI run of 3db1b68, 100 mV).
+-11 dBFS the SNDR dips to 70.3 dB at tt. With the dither the dip is gone, and the curve runs
+1 to 2 dB lower at small amplitudes.
 
 ![DC tracking](dc_tracking.png)
 
@@ -211,8 +223,15 @@ OTA1's differential loop gain in the integrating phase, extracted OTA1 in its in
 
 OTA1 as drawn from the kit's PCells, 6967 um2.
 
-The plots were made by `doc/plots.py` (`make plots`) from the folder of the CI run of 3db1b68,
-the SNDR against amplitude from the dither runs on its parameters.
+![Integrator 1 array layout](int1_array_layout.png)
+
+Integrator 1's capacitor array as drawn from the kit's PCells, 201.2 by 86.5 um (17407 um2). The
+six 333 fF units sit in two rows (P0 N1 P2 over N2 P1 N0) inside a ring of 14 dummy units, so each
+p unit is point-symmetric to its n partner and the three DWA elements share the array's centre.
+The 2 pF integrating capacitors are at the outer edges, with the switch columns between them and
+the array.
+
+The plots were made by `doc/plots.py` (`make plots`) from the folder of the CI run of 1bb99b8.
 
 ## Transistor sine against the model
 

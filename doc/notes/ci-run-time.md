@@ -273,3 +273,28 @@ holds the item with 81 minutes as its best figure. The whole-modulator runs (25 
 single search each, since only the runs without mismatch feed the hysteresis row, and the
 clock generator (74 MOS) and the three DAC drivers (30 each) carry devices beyond their job.
 Neither was tried.
+
+## Dither mode and the drawn array
+
+The CI of 1bb99b8 added the dither capacitors and their 16 MOS to the quantizer, simulated
+integrator 1's array from its merged extraction, and added the array's own sign-off, two rows
+(`dither_tone`, `dither_seed`), two planted faults (the LFSR's wrong tap, the array's crossed DAC
+plates) and the model bench's second mode. It ran 81 minutes (4876 s) and failed on
+`comparator_offset_high` alone. The array's sign-off took 97 s of spec check, and the modulator's
+faults check 758 s against 630 s. From the run folders, against the CI of 3db1b68:
+
+| Bench | Runs | CPU s, 3db1b68 | CPU s, 1bb99b8 | Change |
+|---|---|---|---|---|
+| `mod_dc` | 20 | 15,029 | 13,815 | -8% |
+| `comp_quant` | 64 | 4,755 | 4,129 | -13% |
+| `model_match` | 4 | 3,874 | 3,821 | -1% |
+| `mod_powerup` | 2 | 2,227 | 2,186 | -2% |
+| `bias_startup` | 6 | 1,867 | 1,605 | -14% |
+| `model` | 4 | 1,394 | 1,585 | +14%, both modes and 16-clock transfer runs |
+| `mod_peak` | 2 | 1,373 | 1,390 | +1% |
+| All of the spec check | | 33,306 | 31,248 | -6% |
+
+The run folders' times are wall times of runs eight at a time, so a few percent either way is the
+machine's load. The new devices did not make the whole-modulator runs slower, and the `model`
+bench's second mode cost about 50 CPU s over the four corners. The `ci-time` row keeps 81 minutes
+as its best figure.
