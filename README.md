@@ -8,8 +8,10 @@ capacitor DAC whose elements rotate by data-weighted averaging (DWA). Its target
 
 Every analog block is hand-written SPICE on the PDK's sg13_lv devices, rppd and rsil resistors and
 cap_cmim capacitors. The first integrator's OTA is chopper-stabilised at fs/2, which moves its
-flicker noise and offset out of the band, and it is drawn and signed off on its extracted layout. The DWA pointer logic is SystemVerilog, compiled by Verilator and
-co-simulated with the transistors through ngspice's d_cosim.
+flicker noise and offset out of the band. OTA1 and integrator 1's capacitor array are drawn and
+signed off on their extracted layouts. The DWA pointer logic and the dither LFSR are
+SystemVerilog, compiled by Verilator and co-simulated with the transistors through ngspice's
+d_cosim.
 
 ## Block diagram
 
