@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model against the transistor modulator on a sine"""
+import dataclasses
 import math
 import os
 import sys
@@ -104,6 +105,9 @@ def main():
         # Measure the blocks and set the model up as for the DC comparison
         blocks = model_bench.measure_loop_blocks(settings)
         parameters = model_match.comparison_parameters(settings, blocks)
+
+        # Keep the dither off whatever the model's default, because the mod_sine run has it off
+        parameters = dataclasses.replace(parameters, dither=False)
         if abs(parameters.full_scale_v - FULL_SCALE) > 1e-12:
             raise ModelError(f"the model's full scale {parameters.full_scale_v} V is not {FULL_SCALE} V")
 
