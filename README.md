@@ -95,7 +95,7 @@ over the corners, inputs or samples that the row runs, and the next column names
 | ota1_phase_margin | >= 60 deg | 87.8 deg | extracted | ff_cold | met |
 | ota1_cm_phase_margin | >= 45 deg | 87.8 deg | extracted | ff_cold | met |
 | ota1_dc_gain | >= 55 dB | 61.8 dB | extracted | ss_hot | met |
-| ota1_psrr | >= 50 dB | 74.2 dB | extracted, 30 mismatch samples | tt, sample 26 | met |
+| ota1_psrr | >= 50 dB | 74.2 dB | extracted, 30 mismatch samples at tt only | tt, sample 26 | met |
 | ota2_phase_margin | >= 60 deg | 77.2 deg | schematic, worse of both phase networks | ss_cold | met |
 | ota2_cm_phase_margin | >= 45 deg | 81.0 deg | schematic | ss_hot | met |
 | bias_startup | <= 10 us | 4.26 us | extracted (OTA branches as load) | ss_cold | met |

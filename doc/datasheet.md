@@ -94,7 +94,7 @@ figure is the worst over the corners, inputs or samples of its row.
 | OTA1 settling to 0.1% of a full reference step | <= 70 ns | 55.2 ns | extracted | ss_hot |
 | OTA1 phase margin | >= 60 deg | 87.8 deg | extracted | ff_cold |
 | OTA1 DC gain over +-0.4 V | >= 55 dB | 61.8 dB | extracted | ss_hot |
-| OTA1 differential PSRR at 10 kHz | >= 50 dB | 74.2 dB | extracted, 30 samples | tt |
+| OTA1 differential PSRR at 10 kHz | >= 50 dB | 74.2 dB | extracted, 30 samples at tt only, the other corners not run | tt |
 | OTA1 in-band noise at the input, an estimate from .noise | <= 1.2e-10 V2 | 8.47e-11 V2 | extracted | ss_hot |
 | Comparator offset sigma inside the quantizer, middle comparator | <= 5 mV | 4.23 mV | schematic, 30 samples | ss_cold |
 | Comparator offset sigma inside the quantizer, lower and upper comparators | <= 5 mV | 4.42 and 5.18 mV (missed) | schematic, 30 samples | tt |
