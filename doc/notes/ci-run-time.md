@@ -298,3 +298,19 @@ The run folders' times are wall times of runs eight at a time, so a few percent 
 machine's load. The new devices did not make the whole-modulator runs slower, and the `model`
 bench's second mode cost about 50 CPU s over the four corners. The `ci-time` row keeps 81 minutes
 as its best figure.
+
+## The same work on a slower machine (CI of ea2120a)
+
+The clean-clone CI of ea2120a (2026-12-26) ran the signoff benches of 1bb99b8 unchanged (since
+then only documents, plots, a Makefile comment and `benches/sine_match.py`, outside the sign-off,
+had changed), and took 122 minutes: 6226 s of spec check against 3957 s,
+855 s of faults check against 758 s, and 147 s of the array's spec check against 97 s. Its
+exit status was 0, with the modulator SIGNOFF OPEN on `comparator_offset_high` alone. The 20 `mod_dc`
+runs took 24,732 s from the writing of each deck to that of its post log, eight at a time, against
+the 13,815 s of the table above for 1bb99b8 (a measure from the run folders that may differ from
+this one by the post scripts' seconds); the tt run at 0 V logged 1327 s of transient analysis. ngspice ran
+one thread a run, and /proc/stat showed about 1,200 s of steal against about 52,000 s of user time,
+so the cause is the machine's slower cores, not the load. Past 120 minutes a run does not land, so
+on such a machine CI misses that limit by 2 minutes, besides the 60 minutes of the `ci-time` row.
+No fix was made here; the whole-modulator runs, about two thirds of the spec check's CPU, are where
+one lies.
